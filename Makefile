@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# Makefile    Hogdub build, simulation and sign-off targets
+# ---------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+CONFIG  := signoff/hogdub.toml
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+
+# BB takes engineering suffixes (500M is 500 MHz here, not SPICE milli)
+BB      ?= 0
+SEEDS   ?= 20
+CORNERS ?= tt,slow,fast
+BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
+
+.PHONY: all rtl typ corners mc tune test unit signoff core cal sta clean
+
+all: rtl
+
+# ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+
+rtl: build/rtl/cal_sar.vvp
+
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# ---------------------------------------------------------------------------
+# Whole circuit
+# ---------------------------------------------------------------------------
+
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --at bb=$(BB_HZ) --out build/typ
+
+corners: rtl
+	$(SIGNOFF) sim $(CONFIG) top tune --corner $(CORNERS) --at bb=$(BB_HZ) -j $(JOBS) --out build/corners
+
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNERS) --samples $(SEEDS) --at bb=$(BB_HZ) -j $(JOBS) --out build/mc
+
+tune: rtl
+	$(SIGNOFF) sim $(CONFIG) tune --corner tt --out build/tune
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Not built yet
+# ---------------------------------------------------------------------------
+
+core cal sta:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* hogdub.spice    Hogdub top level wiring
+* ---------------------------------------------------------------------------
+
+.subckt hogdub VCC VDD GND VTUNE IB_VCO IB_SPL IB_BUF IB_PRE CLK RST_N BBP BBN OUTP OUTN DONE
+
+* ---------------------------------------------------------------------------
+* Carrier path
+* ---------------------------------------------------------------------------
+
+xcoil   TP TN VCC                                                coil
+xvco    VCC GND VTUNE IB_VCO TP TN OP ON                         vco
+xcore   VCC VDD GND OP ON TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BBP BBN
++       DP DN MP MN IB_SPL                                       core
+xbuffer VCC GND IB_BUF MP MN OUTP OUTN                           buffer
+
+* ---------------------------------------------------------------------------
+* Sense path
+* ---------------------------------------------------------------------------
+
+xpreamp VDD GND IB_PRE DP DN SENSEP SENSEN                       preamp
+xcomp   VDD GND CLK SENSEP SENSEN CMP                            comparator
+
+* ---------------------------------------------------------------------------
+* Calibration logic
+* ---------------------------------------------------------------------------
+
+* The search runs in Icarus through d_cosim. Its thresholds sit at mid-supply
+* with no dead band, because an unknown level between them gives the flops
+* a second edge.
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_sar.vvp"] delay=100p
+.model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=80p t_fall=80p)
+
+alogic_in  [CLK RST_N CMP] [clk_d rst_n_d cmp_d]                 to_logic
+alogic     [clk_d rst_n_d cmp_d] [t4_d t3_d t2_d t1_d t0_d done_d] sar_logic
+alogic_out [t4_d t3_d t2_d t1_d t0_d done_d]
++          [CODE4 CODE3 CODE2 CODE1 CODE0 DONE_L]                to_analog
+
+* trim drivers
+xdrive4 TRIM4 CODE4  VDD GND sg13g2_buf_1
+xdrive3 TRIM3 CODE3  VDD GND sg13g2_buf_1
+xdrive2 TRIM2 CODE2  VDD GND sg13g2_buf_1
+xdrive1 TRIM1 CODE1  VDD GND sg13g2_buf_1
+xdrive0 TRIM0 CODE0  VDD GND sg13g2_buf_1
+xdone   DONE  DONE_L VDD GND sg13g2_buf_1
+
+.ends hogdub

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# test_spectrum.py    Known tones through the spectrum script
+# ---------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import spectrum  # noqa: E402
+
+
+def run(*arguments):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "spectrum.py"), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+# ---------------------------------------------------------------------------
+# Carrier and spurs
+# ---------------------------------------------------------------------------
+
+def test_carrier_power_and_spurs():
+    code, figures, _ = run("tones", CASES / "carrier.txt", "--signal", "out", "--start", "0.2e-9", "--stop", "2.9e-9")
+    assert code == 0
+    assert figures["carrier_ghz"] == pytest.approx(20.1, abs=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(-10.0, abs=0.2)
+    assert figures["feed10_dbc"] == pytest.approx(30.0, abs=0.3)
+    assert figures["spur30_dbc"] == pytest.approx(40.0, abs=0.3)
+
+
+def test_differential_signal_is_a_difference():
+    columns = {"time": [0.0], "outp": spectrum.np.array([1.0]), "outn": spectrum.np.array([0.25])}
+    assert spectrum.signal(columns, "outp-outn")[0] == pytest.approx(0.75)
+    assert spectrum.signal(columns, "outn-outp")[0] == pytest.approx(-0.75)
+
+
+# ---------------------------------------------------------------------------
+# Carrier suppression, weaker sideband in either place
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, weaker", [("bpsk_low_weak.txt", "sideband_low_dbm"),
+                                          ("bpsk_high_weak.txt", "sideband_high_dbm")])
+def test_suppression_takes_the_weaker_sideband(case, weaker):
+    code, figures, _ = run("suppression", CASES / case, "--signal", "out", "--start", "0", "--stop", "8e-9",
+                           "--carrier", "20.1e9", "--baseband", "0.5e9")
+    assert code == 0
+    assert figures["suppression_db"] == pytest.approx(25.0, abs=0.3)
+    assert figures[weaker] == pytest.approx(-13.0, abs=0.3)
+
+
+def test_suppression_needs_a_baseband():
+    code, _, error = run("suppression", CASES / "bpsk_low_weak.txt", "--signal", "out", "--start", "0",
+                         "--stop", "8e-9", "--carrier", "20.1e9", "--baseband", "0")
+    assert code == 1 and "baseband" in error
+
+
+# ---------------------------------------------------------------------------
+# Quadrature phase, both signs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, error", [("iq_ahead.txt", 3.5), ("iq_behind.txt", -4.0)])
+def test_quadrature_error_sign(case, error):
+    code, figures, _ = run("phase", CASES / case, "--start", "0", "--stop", "2e-9")
+    assert code == 0
+    assert figures["f_vco_ghz"] == pytest.approx(10.05, abs=1e-3)
+    assert figures["phase_error_deg"] == pytest.approx(error, abs=0.1)
+
+
+# ---------------------------------------------------------------------------
+# Whole top run
+# ---------------------------------------------------------------------------
+
+def test_top_run():
+    code, figures, _ = run("top", CASES / "top_run")
+    assert code == 0
+    assert figures["phase_before_deg"] == pytest.approx(7.0, abs=0.2)
+    assert figures["residual_deg"] == pytest.approx(1.2, abs=0.15)
+    assert figures["pout_dbm"] == pytest.approx(-11.94, abs=0.3)
+    assert figures["feed10_dbc"] == pytest.approx(32.0, abs=0.3)
+    assert figures["spur30_dbc"] == pytest.approx(36.0, abs=0.3)
+    assert figures["suppression_db"] == pytest.approx(26.0 + 20 * spectrum.math.log10(2 / spectrum.math.pi), abs=0.4)
+
+
+# ---------------------------------------------------------------------------
+# Broken inputs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, words", [
+    (("tones", CASES / "absent.txt"), "no such waveform file"),
+    (("tones", CASES / "garbled.txt"), "not numeric"),
+    (("tones", CASES / "no_header.txt"), "does not name its columns"),
+    (("tones", CASES / "carrier.txt", "--signal", "vout"), "no column"),
+    (("tones", CASES / "carrier.txt", "--signal", "out", "--stop", "9e-9"), "outside the run"),
+    (("top", CASES / "top_run_short"), "prints no"),
+    (("top", CASES / "absent"), "prints no"),
+])
+def test_broken_input_fails(arguments, words):
+    if "--start" not in arguments and arguments[0] != "top":
+        arguments = (*arguments, "--start", "0")
+    if "--stop" not in arguments and arguments[0] != "top":
+        arguments = (*arguments, "--stop", "1e-9")
+    code, figures, error = run(*arguments)
+    assert code == 1
+    assert not figures
+    assert words in error
