@@ -5,60 +5,13 @@ Hogdub whole circuit: start-up calibration, carrier and BPSK
 
 .include ../spice/hogdub.spice
 
-.param bb      = 0
-.param vtune   = {vdd/2}
-.param ib_vco  = 300u
-.param ib_spl  = 100u
-.param ib_buf  = 200u
-.param ib_pre  = 20u
-
-* ---------------------------------------------------------------------------
-* Supplies and bias
-* ---------------------------------------------------------------------------
-
-vvcc     vcc_in 0 pwl(0 0 1n {vcc})
-vvdd     vdd_in 0 pwl(0 0 1n {vdd})
-rvcc     vcc_in vcc 0.1
-rvdd     vdd_in vdd 0.1
-ivco     vcc ib_vco  pwl(0 0 1n {ib_vco})
-ispl     vcc ib_spl  pwl(0 0 1n {ib_spl})
-ibuf     vcc ib_buf  pwl(0 0 1n {ib_buf})
-ipre     ib_pre 0    pwl(0 0 1n {ib_pre})
-vtune    tune_in 0 {vtune}
-rtune    tune_in vtune 1k
-
-* ---------------------------------------------------------------------------
-* Clock, reset and baseband
-* ---------------------------------------------------------------------------
-
-* The clock also rises once during reset at 10 ns, so that the logic's
-* flops leave their unknown power-up state.
-vclk     clk_in 0 pulse(0 {vdd} 10n 50p 50p 4.95n 10n)
-rclk     clk_in clk 50
-vrst     rst_in 0 pwl(0 0 15n 0 15.05n {vdd})
-rrst     rst_in rst_n 50
-
-* BB is static until 80 ns, then toggles at the baseband rate.
-.param half = {bb > 0 ? 0.5/bb : 1}
-vbbp     bbp_in 0 pulse({vdd} 0 80n 50p 50p {half-50p} {2*half})
-vbbn     bbn_in 0 pulse(0 {vdd} 80n 50p 50p {half-50p} {2*half})
-rbbp     bbp_in bbp 50
-rbbn     bbn_in bbn 50
-
-* ---------------------------------------------------------------------------
-* Circuit and load
-* ---------------------------------------------------------------------------
-
-xhog     vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk rst_n bbp bbn outp outn done hogdub
-rload    outp outn 50
-cdone    done 0 5f
-
-* start kick: stands in for the noise that transient analysis lacks
-ikick    0 xhog.tp pwl(0 0 1.5n 0 1.6n 1m 1.7n 0)
+.include fixture.inc
+.include macro.inc
+.csparam supply_level = {vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xhog.xcore.ip) v(xhog.xcore.in) v(xhog.xcore.qp) v(xhog.xcore.qn)
+save v(outp) v(outn) v(xhog.xanalog.xcore.ip) v(xhog.xanalog.xcore.in) v(xhog.xanalog.xcore.qp) v(xhog.xanalog.xcore.qn)
 + v(xhog.trim4) v(xhog.trim3) v(xhog.trim2) v(xhog.trim1) v(xhog.trim0) v(done)
 + i(vvcc) i(vvdd) v(vcc) v(vdd)
 tran 1p 96n 0 2p
@@ -78,8 +31,8 @@ meas tran code3 find v(xhog.trim3) at=79n
 meas tran code2 find v(xhog.trim2) at=79n
 meas tran code1 find v(xhog.trim1) at=79n
 meas tran code0 find v(xhog.trim0) at=79n
-let half_supply = vdd/2
-let code_value = 16*(code4 gt half_supply[0]) + 8*(code3 gt half_supply[0]) + 4*(code2 gt half_supply[0]) + 2*(code1 gt half_supply[0]) + (code0 gt half_supply[0])
+let threshold = supply_level/2
+let code_value = 16*(code4 gt threshold) + 8*(code3 gt threshold) + 4*(code2 gt threshold) + 2*(code1 gt threshold) + (code0 gt threshold)
 echo "code = $&code_value"
 meas tran done_v find v(done) at=79n
 
@@ -90,10 +43,10 @@ let power_value = power_w*1e3
 echo "power_mw = $&power_value"
 
 * waveforms for the spectrum script
-let ip = v(xhog.xcore.ip)
-let in = v(xhog.xcore.in)
-let qp = v(xhog.xcore.qp)
-let qn = v(xhog.xcore.qn)
+let ip = v(xhog.xanalog.xcore.ip)
+let in = v(xhog.xanalog.xcore.in)
+let qp = v(xhog.xanalog.xcore.qp)
+let qn = v(xhog.xanalog.xcore.qn)
 let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale

@@ -210,8 +210,8 @@ def report(figures):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("command", choices=["tones", "suppression", "phase", "top"])
-    parser.add_argument("file", help="wrdata file, or the run folder for 'top'")
+    parser.add_argument("command", choices=["tones", "suppression", "phase", "top", "trim"])
+    parser.add_argument("file", help="wrdata file, or the run folder for 'top' and 'trim'")
     parser.add_argument("--signal", default="outp-outn")
     parser.add_argument("--i", dest="in_phase", default="ip-in")
     parser.add_argument("--q", dest="quadrature", default="qp-qn")
@@ -223,8 +223,8 @@ def main(arguments=None):
     parser.add_argument("--high", type=float, default=22e9, help="highest carrier frequency searched")
     options = parser.parse_args(arguments)
     try:
-        if options.command == "top":
-            report(top(Path(options.file)))
+        if options.command in ("top", "trim"):
+            report({"top": top, "trim": trim}[options.command](Path(options.file)))
             return 0
         if options.start is None or options.stop is None:
             raise WaveformError("--start and --stop are needed")
@@ -265,6 +265,29 @@ def top(folder):
     if baseband > 0:
         figures |= suppression(time, output, baseband_start * 1e-9, baseband_stop * 1e-9,
                                tones["carrier_ghz"] * 1e9, baseband)
+    return figures
+
+
+def trim(folder):
+    """Figures of the trim bench: the quadrature error and DP-DN DC of every code."""
+    start, hold, window = needed(printed_values(folder / "run.log"), ["code_from_ns", "code_hold_ns", "window_ns"],
+                                 folder / "run.log")
+    columns = read_waveforms(folder / "trim.txt")
+    time, in_phase, quadrature = columns["time"], signal(columns, "ip-in"), signal(columns, "qp-qn")
+    output = signal(columns, "dp-dn")
+    errors, levels = [], []
+    for code in range(32):
+        stop = (start + (code + 1) * hold) * 1e-9
+        errors.append(quadrature_error(time, in_phase, quadrature, stop - window * 1e-9, stop, 9e9, 11e9)["phase_error_deg"])
+        grid, samples = window_samples(time, output, stop - window * 1e-9, stop, 11e9)
+        levels.append(float(np.mean(samples)))
+    steps = np.abs(np.diff(errors))
+    slope = (levels[24] - levels[8]) / (errors[24] - errors[8])
+    figures = {"span_deg": abs(errors[31] - errors[0]), "step_max_deg": float(steps.max()),
+               "step_min_deg": float(steps.min()), "phase_err_0_deg": errors[0], "phase_err_16_deg": errors[16],
+               "phase_err_31_deg": errors[31], "dc_mv_per_deg": abs(slope) * 1e3,
+               "dc_sign": float(np.sign(levels[24] - levels[8]))}
+    figures |= {f"err_code_{code:02d}_deg": error for code, error in enumerate(errors)}
     return figures
 
 

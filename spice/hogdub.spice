@@ -2,28 +2,34 @@
 * hogdub.spice    Hogdub top level wiring
 * ---------------------------------------------------------------------------
 
-.subckt hogdub VCC VDD GND VTUNE IB_VCO IB_SPL IB_BUF IB_PRE CLK RST_N BBP BBN OUTP OUTN DONE
-
 * ---------------------------------------------------------------------------
-* Carrier path
+* Analog chain
 * ---------------------------------------------------------------------------
 
+.subckt hogdub_analog VCC VDD GND VTUNE IB_VCO IB_SPL IB_BUF IB_PRE CLK
++                     TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BBP BBN OUTP OUTN CMP
+
+* carrier path
 xcoil   TP TN VCC                                                coil
 xvco    VCC GND VTUNE IB_VCO TP TN OP ON                         vco
 xcore   VCC VDD GND OP ON TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BBP BBN
 +       DP DN MP MN IB_SPL                                       core
 xbuffer VCC GND IB_BUF MP MN OUTP OUTN                           buffer
 
-* ---------------------------------------------------------------------------
-* Sense path
-* ---------------------------------------------------------------------------
-
+* sense path
 xpreamp VDD GND IB_PRE DP DN SENSEP SENSEN                       preamp
 xcomp   VDD GND CLK SENSEP SENSEN CMP                            comparator
 
+.ends hogdub_analog
+
 * ---------------------------------------------------------------------------
-* Calibration logic
+* Whole macro with its calibration logic
 * ---------------------------------------------------------------------------
+
+.subckt hogdub VCC VDD GND VTUNE IB_VCO IB_SPL IB_BUF IB_PRE CLK RST_N BBP BBN OUTP OUTN DONE
+
+xanalog VCC VDD GND VTUNE IB_VCO IB_SPL IB_BUF IB_PRE CLK
++       TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BBP BBN OUTP OUTN CMP      hogdub_analog
 
 * The search runs in Icarus through d_cosim. Its thresholds sit at mid-supply
 * with no dead band, because an unknown level between them gives the flops

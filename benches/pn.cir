@@ -1,0 +1,83 @@
+Hogdub phase noise: Leeson estimate from coil Q and .noise
+* ---------------------------------------------------------------------------
+* pn.cir    Leeson phase-noise estimate at 1 MHz offset
+* ---------------------------------------------------------------------------
+
+.include ../spice/hogdub.spice
+
+* ---------------------------------------------------------------------------
+* Supplies and bias, DC for the operating point
+* ---------------------------------------------------------------------------
+
+VCC      vcc    0      {vcc}
+VDD      vdd    0      {vdd}
+IVCO     vcc    ib_vco 250u
+ISPL     vcc    ib_spl 150u
+IBUF     vcc    ib_buf 100u
+IPRE     ib_pre 0      40u
+VTSRC    vtsrc  0      DC 0.45 AC 1
+RTUNE    vtsrc  vtune  1k
+
+* circuit temperature for kT
+BTEMP    temp_c 0      V=temper
+
+* ---------------------------------------------------------------------------
+* Whole analog chain, trim at 10000
+* ---------------------------------------------------------------------------
+
+VT4      t4     0      {vdd}
+VT0      t0     0      0
+VCLK     clk    0      {vdd}
+VBBP     bbp    0      {vdd}
+VBBN     bbn    0      0
+XCHAIN   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk
++        t4 t0 t0 t0 t0 bbp bbn outp outn cmp hogdub_analog
+RLOAD    outp   outn   50
+CCMP     cmp    0      5f
+
+* Start kick of about 1 mV differential, standing in for the noise that
+* transient analysis leaves out.
+IKICK    xchain.tn xchain.tp PULSE(0 10u 0.2n 10p 10p 30p 1)
+
+.control
+set num_threads=1
+
+* noise factor from the operating point
+op
+let temp_k = v(temp_c) + 273.15
+set temp_k = "$&temp_k"
+noise v(xchain.tp,xchain.tn) vtsrc lin 1 10e9 10e9 1
+setplot noise1
+let total_power = onoise_spectrum^2
+let coil_power = onoise_r.xchain.xcoil.rp^2 + onoise_r.xchain.xcoil.rn^2
+let noise_factor = total_power / coil_power
+set noise_factor = "$&noise_factor"
+
+* tank amplitude from a short transient
+save v(xchain.tp) v(xchain.tn)
+tran 1p 10n 0 2p
+let vd = v(xchain.tp) - v(xchain.tn)
+meas tran tank_vpk max vd from=8n to=10n
+
+* Leeson at 10 GHz, then 6 dB for the doubler
+let f0 = 10e9
+let offset = 1e6
+let coil_q = 10
+let coil_l = 0.6e-9
+let noise_factor = $noise_factor
+let tank_r = coil_q * 2 * pi * f0 * coil_l
+let signal_power = tank_vpk^2 / (2 * tank_r)
+let kt = 1.380649e-23 * $temp_k
+let loaded_term = (f0 / (2 * coil_q * offset))^2
+let pn1m_vco = 10 * log10(2 * noise_factor * kt / signal_power * (1 + loaded_term))
+let pn1m_dbc = pn1m_vco + 6.02
+let noise_factor_db = 10 * log10(noise_factor)
+
+echo "pn1m_dbc is an estimate, from Leeson with coil Q = 10 and F from .noise at the operating point, without a flicker corner"
+echo "noise_factor_db = $&noise_factor_db"
+echo "tank_vpk_v = $&tank_vpk"
+echo "pn1m_dbc = $&pn1m_dbc"
+rusage time
+.endc
+
+.end

@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* core.spice    Splitter, doubler and modulator quads
+* ---------------------------------------------------------------------------
+
+.subckt core VCC VDD GND INP INN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BBP BBN DP DN MP MN IB
+
+XSPLITTER GND INP INN IP IN QP QN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB splitter
+
+* doubler, sources on I and gates on Q
+XDOUBLER   IP IN QP QN   DP DN GND quad w=10u l=0.13u ng=4   $ Ron about 190 ohm at Vov 0.3 V
+
+* modulator
+XMODULATOR DP DN BBP BBN MP MN GND quad w=12u l=0.13u ng=4   $ wider only slightly, its junctions load DP/DN
+
+* ---------------------------------------------------------------------------
+* Estimated wire loads
+* ---------------------------------------------------------------------------
+CWIP  IP  GND 3f
+CWIN  IN  GND 3f
+CWQP  QP  GND 3f
+CWQN  QN  GND 3f
+CWDP  DP  GND 8f
+CWDN  DN  GND 8f
+CWMP  MP  GND 8f
+CWMN  MN  GND 8f
+.ends core

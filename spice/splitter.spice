@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* splitter.spice    RC-CR quadrature splitter with trim and bias
+* ---------------------------------------------------------------------------
+
+.subckt splitter GND INP INN IP IN QP QN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VQ
+
+* ---------------------------------------------------------------------------
+* Input coupling
+* ---------------------------------------------------------------------------
+XCAP  INP AP  cap_cmim w=26u l=26u      $ 1 pF, 16 ohm at 10 GHz
+XCAN  INN AN  cap_cmim w=26u l=26u
+XRBP  AP  VI  GND rppd w=1u l=3.6u      $ 1 kohm, keeps the input time constant near 1 ns
+XRBN  AN  VI  GND rppd w=1u l=3.6u
+
+* ---------------------------------------------------------------------------
+* I side, RC low-pass
+* ---------------------------------------------------------------------------
+* The doubler loads each I node with about Ron/2 to DP/DN, so the fixed
+* capacitor is sized on the loaded node to put code 10000 on quadrature.
+XRIP  AP  IP  GND rppd w=4u l=1.3u      $ 100 ohm
+XRIN  AN  IN  GND rppd w=4u l=1.3u
+XCIP  IP  GND cap_cmim w=9.3u l=9.3u    $ 131 fF
+XCIN  IN  GND cap_cmim w=9.3u l=9.3u
+XBP   IP  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
+XBN   IN  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
+
+* ---------------------------------------------------------------------------
+* Q side, CR high-pass
+* ---------------------------------------------------------------------------
+XCQP  AP  QP  cap_cmim w=6.6u l=6.6u    $ 66 fF, Q leads the input by about 53 deg
+XCQN  AN  QN  cap_cmim w=6.6u l=6.6u
+XRQP  QP  VQ  GND rppd w=4u l=2.1u      $ 150 ohm
+XRQN  QN  VQ  GND rppd w=4u l=2.1u
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+* The bias current enters VQ from VCC, because VI + Vgs does not fit under
+* VDD at the slow corner.
+XMR   VQ  VQ  VI  GND sg13_lv_nmos w=2.5u l=0.13u ng=1   $ one doubler finger
+XRVI  VI  GND GND rppd w=1u l=7.5u      $ 2 kohm, VI = 0.30 V at 150 uA
+XCVI  VI  GND cap_cmim w=20u l=20u      $ 0.6 pF
+XCVQ  VQ  GND cap_cmim w=20u l=20u
+.ends splitter
