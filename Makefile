@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG  := signoff/hogdub.toml
 SIGNOFF ?= signoff
 PYTHON  ?= python3
@@ -32,14 +33,27 @@ build/rtl/cal_sar.vvp: rtl/cal_sar.sv
 # Whole circuit
 # ---------------------------------------------------------------------------
 
+# Without a baseband the suppression row has nothing to measure, so a
+# static run passes when that row is the only one not met.
+define top_run
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) sim $(CONFIG) top $(1) --at bb=$(BB_HZ) --out build/$@ | tee build/$@.log || status=$$?; \
+	if [ $$status -ne 0 ] && [ "$(BB_HZ)" = "0.0" ] && ! grep -q 'runs failed\|ngspice:' build/$@.log \
+	   && ! grep '^row .*\(missed\|not measured\)' build/$@.log | grep -vq '^row carrier_suppression, not measured'; then \
+	    echo "make $@: static baseband, so carrier suppression is not measured"; status=0; \
+	fi; \
+	exit $$status
+endef
+
 typ: rtl
-	$(SIGNOFF) sim $(CONFIG) top --corner tt --at bb=$(BB_HZ) --out build/typ
+	$(call top_run,--corner tt)
 
 corners: rtl
-	$(SIGNOFF) sim $(CONFIG) top tune --corner $(CORNERS) --at bb=$(BB_HZ) -j $(JOBS) --out build/corners
+	$(call top_run,--corner $(CORNERS) -j $(JOBS))
+	$(SIGNOFF) sim $(CONFIG) tune --corner $(CORNERS) -j $(JOBS) --out build/tune_corners
 
 mc: rtl
-	$(SIGNOFF) sim $(CONFIG) top --corner $(CORNERS) --samples $(SEEDS) --at bb=$(BB_HZ) -j $(JOBS) --out build/mc
+	$(call top_run,--corner $(CORNERS) --samples $(SEEDS) -j $(JOBS))
 
 tune: rtl
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --out build/tune

@@ -13,7 +13,7 @@ VCC      vcc    0      {vcc}
 VDD      vdd    0      {vdd}
 IVCO     vcc    ib_vco 250u
 ISPL     vcc    ib_spl 150u
-IBUF     vcc    ib_buf 100u
+IBUF     vcc    ib_buf 160u
 IPRE     ib_pre 0      40u
 VTSRC    vtsrc  0      DC 0.45 AC 1
 RTUNE    vtsrc  vtune  1k

@@ -3,7 +3,10 @@ Hogdub sense path: preamp and comparator on a stand-in doubler output
 * sense.cir    Sense path settling, gain and offset
 * ---------------------------------------------------------------------------
 
-.param dc_mv_per_deg = 1.0
+* Doubler DC sensitivity, the smallest that the trim bench gives over the
+* corners (0.92 mV a degree at slow), so the offset in degrees is not
+* understated at any corner.
+.param dc_mv_per_deg = 0.9
 .param lsb_v         = {0.5e-3 * dc_mv_per_deg}
 .csparam kdeg = {dc_mv_per_deg}
 .csparam lsb  = {lsb_v}
@@ -21,10 +24,11 @@ IIB    IBP   0      40u
 * DC term and trim step
 VOFS   TA    0      dc 0
 VSTEP  TERM  TA     pwl(0 0 5.6n 0 5.65n {lsb_v})
+
 * 20 GHz ripple in antiphase
 * The ripple amplitude ramps up over 2 ns. A sine switched on at full
-* amplitude leaves a decaying DC error behind the low-pass, which the offset
-* search would read as offset.
+* amplitude leaves a decaying DC error behind the low-pass, which the search
+* would read as offset.
 VRIP   RIP   0      sin(0 40m 20G)
 VENV   ENV   0      pwl(0 0 2n 1)
 BSP    SP    0      v = 0.3 + 0.5*v(TERM) + v(RIP)*v(ENV)
@@ -68,11 +72,11 @@ let preamp_gain = 0
 let settle_ns   = 0
 let isense_ma   = 0
 
-* offset search
+* offset search over +-10 mV
 while step < 11
   let mid = (lo + hi) / 2
   alter vofs dc = $&mid
-  tran 2p 2n
+  tran 2p 3n
   let qend = v(q)[length(v(q)) - 1]
   if qend > vsup / 2
     let hi = mid

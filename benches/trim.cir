@@ -8,9 +8,9 @@ Hogdub trim sweep: I-Q phase of all 32 codes, VCO driven
 .include chain.inc
 
 * Code k is held from start + k*hold; the last window of each code is read.
-.param start  = 8n
-.param hold   = 2n
-.param window = 0.8n
+.param start  = 12n
+.param hold   = 3.5n
+.param window = 1n
 
 vcode0   code0_in 0 pulse(0 {vdd} {start+hold-25p}    50p 50p {hold-50p}    {2*hold})
 vcode1   code1_in 0 pulse(0 {vdd} {start+2*hold-25p}  50p 50p {2*hold-50p}  {4*hold})

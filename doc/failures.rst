@@ -48,3 +48,62 @@ corner unless a corner is named. Each note gives the cause and the fix.
    vectors appear only with pts_per_summary, in the noise1 plot. A .param
    can't be read in .control, so .csparam carries it. A second tran starts
    a new plot, so each figure is printed right after its own run.
+
+2. Core
+=======
+
+2.1 Code 10000 short of quadrature
+   A capacitor at wRC = 1 on the loaded I node left code 10000 12 deg short
+   of quadrature. The Q lead was raised (Q capacitor from 7.7 to 6.6 um
+   square) and the fixed I capacitor was resized on the loaded node.
+
+2.2 Switch loss bending the phase curve
+   Trim switches of 1 um a unit added series loss (about 5 mS at code 30)
+   that grew with the code, bent the phase curve 2 to 1 and cut the span.
+   The switches are now 3 um a unit.
+
+2.3 Non-binary off capacitance
+   Bit 0 had one finger and the other bits even finger counts, so the off
+   capacitance was not binary. Every bit now has an even finger count with
+   the drain on the capacitor side.
+
+2.4 Keeper resistors on the bottom plates
+   rhigh keepers on the bottom plates added parasitic capacitance that
+   broke the binary weights. They were removed.
+
+2.5 Span short with minimum units
+   2 x 2 um units gave only 12.6 to 14 deg of span on the loaded node. The
+   units are 2.3 x 2.3 um (about 8.3 fF).
+
+2.6 Trim steps not settled after 1.2 ns
+   With the VCO driving the core, a code held for 2 ns and read over its
+   last 0.8 ns gave steps from 0.14 to 0.91 deg around code 10000. All five
+   switches toggle there, and the kick to the I-side bias settles through
+   the 1 kohm and 1 pF input coupling in about 1 ns a time constant. Codes
+   are now held for 3.5 ns and read over the last 1 ns, which gives a
+   smooth curve (largest step 0.748 deg at tt).
+
+2.7 Largest step on the limit
+   The step falls from about 0.75 to 0.36 deg across the codes, because the
+   I amplitude falls by about 35 % as the code rises. The largest step is
+   0.748 deg at tt against 0.75 deg. A complementary bank on the Q node
+   was not used because the Q node moves about 0.27 deg a femtofarad, which
+   needs a unit near 1 fF. Open, see signoff/pending.
+
+3. Whole circuit
+================
+
+3.1 Double clock edges into the logic
+   An adc_bridge with a dead band between its thresholds gives an unknown
+   level on every edge, which Icarus takes as a second rising edge. Both
+   thresholds now sit at mid-supply.
+
+3.2 Logic unknown after power-up
+   The flops reset on the falling edge of RST_N, which a reset held low from
+   time zero never gives, so the trim stayed unknown. The bench clock now
+   rises once during reset, at 10 ns, which resets the flops as a real
+   clocked reset would.
+
+3.3 Carrier off frequency
+   VTUNE at half of VDD gave a 20.75 GHz carrier with the real load. The
+   bench tunes to 0.5 V, near 20 GHz.

@@ -280,7 +280,8 @@ def trim(folder):
         stop = (start + (code + 1) * hold) * 1e-9
         errors.append(quadrature_error(time, in_phase, quadrature, stop - window * 1e-9, stop, 9e9, 11e9)["phase_error_deg"])
         grid, samples = window_samples(time, output, stop - window * 1e-9, stop, 11e9)
-        levels.append(float(np.mean(samples)))
+        weights = blackman_harris(len(samples))
+        levels.append(float(np.sum(weights * samples) / np.sum(weights)))
     steps = np.abs(np.diff(errors))
     slope = (levels[24] - levels[8]) / (errors[24] - errors[8])
     figures = {"span_deg": abs(errors[31] - errors[0]), "step_max_deg": float(steps.max()),

@@ -7,7 +7,8 @@
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* IB (100 uA from VCC) sets 3 mA in the pre-stage and 7 mA in the output pair.
+* IB (160 uA from VCC) sets 4.8 mA in the pre-stage and 11.2 mA in the
+* output pair, for -18 dBm out at the slow corner.
 XMREF  IB   IB   GND  GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1
 XMB    VB   IB   GND  GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1
 XMT1   E1   IB   GND  GND  sg13_lv_nmos  w=120u  l=0.13u  ng=24

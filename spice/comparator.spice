@@ -9,12 +9,12 @@
 * ---------------------------------------------------------------------------
 * Evaluates while CLK is low. Q goes high when INP is above INN.
 XMT    T    CLK  VDD  VDD  sg13_lv_pmos  w=12u   l=0.13u  ng=2
-XM1    X    INP  T    VDD  sg13_lv_pmos  w=10u   l=0.4u   ng=2   $ 1.1 mV Vt sigma
-XM2    Y    INN  T    VDD  sg13_lv_pmos  w=10u   l=0.4u   ng=2
-XM3    OA   OB   X    VDD  sg13_lv_pmos  w=8u    l=0.4u   ng=2
-XM4    OB   OA   Y    VDD  sg13_lv_pmos  w=8u    l=0.4u   ng=2
-XM5    OA   OB   GND  GND  sg13_lv_nmos  w=4u    l=1u     ng=1
-XM6    OB   OA   GND  GND  sg13_lv_nmos  w=4u    l=1u     ng=1
+XM1    X    INP  T    VDD  sg13_lv_pmos  w=16u   l=0.5u   ng=4   $ 0.8 mV Vt sigma
+XM2    Y    INN  T    VDD  sg13_lv_pmos  w=16u   l=0.5u   ng=4
+XM3    OA   OB   X    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2
+XM4    OB   OA   Y    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2
+XM5    OA   OB   GND  GND  sg13_lv_nmos  w=6u    l=0.8u   ng=2   $ long for matching
+XM6    OB   OA   GND  GND  sg13_lv_nmos  w=6u    l=0.8u   ng=2
 
 * reset to ground
 XMRX   X    CLK  GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
@@ -47,8 +47,8 @@ XNB2   NB   QS   GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 * ---------------------------------------------------------------------------
 * Output buffer
 * ---------------------------------------------------------------------------
-* QB drives the output inverter and QS an identical dummy. An external load
-* hung on one latch node alone would slow that side and show up as offset.
+* QB drives the output inverter and QS an identical dummy. Unequal loads on
+* the two latch nodes showed up as a 0.5 mV offset at nominal.
 XPO    Q    QB   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 XNO    Q    QB   GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XPD    QD   QS   VDD  VDD  sg13_lv_pmos  w=2u    l=0.13u  ng=1

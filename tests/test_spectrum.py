@@ -92,6 +92,25 @@ def test_top_run():
 
 
 # ---------------------------------------------------------------------------
+# Trim sweep
+# ---------------------------------------------------------------------------
+
+def test_trim_sweep():
+    errors = [-8.0 + 0.55 * code - 0.004 * code ** 2 for code in range(32)]
+    steps = [later - earlier for earlier, later in zip(errors, errors[1:])]
+    code, figures, _ = run("trim", CASES / "trim_run")
+    assert code == 0
+    assert figures["span_deg"] == pytest.approx(errors[31] - errors[0], abs=0.06)
+    assert figures["step_max_deg"] == pytest.approx(max(steps), abs=0.06)
+    assert figures["step_min_deg"] == pytest.approx(min(steps), abs=0.06)
+    assert figures["phase_err_0_deg"] == pytest.approx(errors[0], abs=0.05)
+    assert figures["phase_err_31_deg"] == pytest.approx(errors[31], abs=0.05)
+    assert figures["dc_mv_per_deg"] == pytest.approx(1.2, abs=0.03)
+    assert figures["dc_sign"] == -1
+    assert figures["err_code_16_deg"] == pytest.approx(errors[16], abs=0.05)
+
+
+# ---------------------------------------------------------------------------
 # Broken inputs
 # ---------------------------------------------------------------------------
 
@@ -103,11 +122,12 @@ def test_top_run():
     (("tones", CASES / "carrier.txt", "--signal", "out", "--stop", "9e-9"), "outside the run"),
     (("top", CASES / "top_run_short"), "prints no"),
     (("top", CASES / "absent"), "prints no"),
+    (("trim", CASES / "top_run"), "prints no"),
 ])
 def test_broken_input_fails(arguments, words):
-    if "--start" not in arguments and arguments[0] != "top":
+    if "--start" not in arguments and arguments[0] not in ("top", "trim"):
         arguments = (*arguments, "--start", "0")
-    if "--stop" not in arguments and arguments[0] != "top":
+    if "--stop" not in arguments and arguments[0] not in ("top", "trim"):
         arguments = (*arguments, "--stop", "1e-9")
     code, figures, error = run(*arguments)
     assert code == 1

@@ -1,0 +1,146 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+=======================
+Hogdub design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed from the specification alone before any circuit was
+designed. Each finding below was shown by a worked case, fixed in the plan,
+and is covered by the bench row or run named. The status column gives the
+state of the schematics at the typical corner (tt) and, where they were run,
+at the slow and fast corners. Figures come from ``signoff sim`` runs of the
+named bench on the schematics.
+
+.. list-table:: Review findings
+   :header-rows: 1
+   :widths: 5 30 7 26 14 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The doubler's Ron/2 loads each I node, so code 10000 lands 20 to
+       31 deg short of quadrature on an unloaded RC design.
+     - high
+     - The I-side capacitance is sized on the loaded node.
+     - trim bench, phase_err_0_deg and phase_err_31_deg; top
+       phase_before_deg and code
+     - Held at tt: -10.4 and +6.8 deg at codes 0 and 31, 0.0 deg at
+       code 10000.
+   * - R2
+     - A bank sized for 15.5 deg at tt spans only 15.2 deg at slow and
+       fast.
+     - high
+     - Span sized for at least 16.6 deg at tt.
+     - trim.span_deg, trim.step_max_deg
+     - Span met at tt (17.2 deg). The largest step is 0.748 deg at tt,
+       which leaves no margin, because the step falls from about 0.75 to
+       0.36 deg across the codes. Listed in signoff/pending where missed.
+   * - R3
+     - The 0.5 deg LSB is smaller than the smallest drawn cap_cmim.
+     - high
+     - Whole generator units, switch off capacitance counted.
+     - trim.step_max_deg; extracted LSB capacitance once drawn
+     - Units of 2.3 x 2.3 um (about 8.3 fF) on a loaded I node. The
+       extracted check waits for the drawn core.
+   * - R4
+     - An .ac phase table misses the large-signal quad load by 2.6 to
+       5.9 deg.
+     - high
+     - The trim bench is a transient driven by the VCO with real loads,
+       phase by FFT at the VCO frequency.
+     - trim bench; agree.code_diff_lsb
+     - Trim bench built as planned. The agree bench is not built yet.
+   * - R5
+     - VQ does not fit under VDD at slow.
+     - high
+     - Replica and VQ fed from VCC, every bias current into an on-chip
+       diode.
+     - trim bench, vcc_minus_vq_v and vov_min_v
+     - Held at tt: VCC - VQ = 0.47 V, smallest overdrive 0.15 V.
+   * - R6
+     - Followers and core lack headroom at slow.
+     - high
+     - Bases 0.15 V below VCC, lv NMOS sinks, swing limits.
+     - startup bench, sink_vds_min_v, vbc_core_max_v,
+       follower_imin_ratio
+     - Held at tt: sink Vds 0.27 V, core Vbc 0.36 V, follower minimum
+       current 0.33 of its mean.
+   * - R7
+     - A one-stage preamp at 0.3 V common mode cannot reach a gain of 20.
+     - high
+     - Two resistor-loaded stages, PMOS first, PMOS-input StrongARM.
+     - sense bench, preamp_gain and offset_deg
+     - See section 2.
+   * - R8
+     - Doubler mismatch and 2f common mode are missing from the residual
+       budget.
+     - medium
+     - Budget terms added, c above a, the model takes the null offset
+       from a VCO-driven run.
+     - sense.offset_deg; model.residual_max_deg
+     - The model bench is not built yet.
+   * - R9
+     - The output row has no margin at slow.
+     - high
+     - Wider modulator, low-capacitance buffer input stage.
+     - top.pout_dbm at every corner
+     - Met at tt (-14.7 dBm). The doubler output at DP/DN is 28 mV peak,
+       under the planned 60 mV, and the buffer's gain makes up the
+       difference at tt.
+   * - R10
+     - Sixteen seeds cannot set the model's sigmas.
+     - medium
+     - 64 fixed seeds for each block sigma, upper 90 % bound.
+     - model bench at slow with two seed sets
+     - Not built yet.
+   * - R11
+     - CI cannot finish in 30 minutes at the planned run lengths.
+     - medium
+     - Every top row at bb = 500 MHz in one run for each corner, short
+       benches, faults on short benches.
+     - time of one top run; time of CI
+     - One top run takes 6.9 minutes of CPU on one thread, over the
+       5 minutes planned. See README.
+
+2. Second review
+================
+
+A second reading of the plan found two further cases. They are entered here
+with their state.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+   * - S1
+     - The 10 and 30 GHz spur rows run on matched quads, where symmetry
+       cancels both spurs. Threshold mismatch sets the real feedthrough
+       near sigma(Vt)/c below the carrier, which the planned doubler
+       mismatch allowance lets reach 23 dB.
+     - A short fixed-seed mismatch run of VCO, core and buffer at the
+       calibrated code at every corner, with both spurs held to 25 dB,
+       and the doubler sized to meet them.
+     - Holds for the plan. Not built yet, listed in signoff/pending. The
+       matched schematic gives 84 dB of 10 GHz rejection at tt, which
+       says nothing about mismatch.
+   * - S2
+     - The model's 200 draws share one set of 32 code phases, so splitter
+       mismatch is never drawn.
+     - Splitter and trim banks run over fixed mismatch seeds at each
+       corner, with each model draw taking a phase shift and trim-bit
+       errors from those runs.
+     - Holds for the plan. The model bench is not built yet, and its
+       entry in signoff/pending carries this rule.
