@@ -12,9 +12,9 @@ Hogdub design review
 The plan was reviewed from the specification alone before any circuit was
 designed. Each finding below was shown by a worked case, fixed in the plan,
 and is covered by the bench row or run named. The status column gives the
-state of the schematics at the typical corner (tt) and, where they were run,
-at the slow and fast corners. Figures come from ``signoff sim`` runs of the
-named bench on the schematics.
+state of the schematics at the tt, slow and fast corners. Figures come from
+the sign-off run that ``make test`` makes, on the schematics with estimated
+wire loads.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -33,17 +33,19 @@ named bench on the schematics.
      - The I-side capacitance is sized on the loaded node.
      - trim bench, phase_err_0_deg and phase_err_31_deg; top
        phase_before_deg and code
-     - Held at tt: -10.4 and +6.8 deg at codes 0 and 31, 0.0 deg at
-       code 10000.
+     - Held at every corner: -10.4 and +7.0 deg at codes 0 and 31 at tt,
+       -12.1 and +4.5 deg at slow, -8.4 and +8.6 deg at fast. Code 10000
+       is 0.0 deg at tt, and the top bench chooses codes 17, 22 and 15.
    * - R2
      - A bank sized for 15.5 deg at tt spans only 15.2 deg at slow and
        fast.
      - high
      - Span sized for at least 16.6 deg at tt.
      - trim.span_deg, trim.step_max_deg
-     - Span met at tt (17.2 deg). The largest step is 0.748 deg at tt,
-       which leaves no margin, because the step falls from about 0.75 to
-       0.36 deg across the codes. Listed in signoff/pending where missed.
+     - Met at every corner: span 17.4, 16.6 and 17.0 deg, largest step
+       0.741, 0.729 and 0.728 deg (tt, slow, fast). The step at tt leaves
+       almost no margin, because the step falls from about 0.75 to 0.36 deg
+       across the codes.
    * - R3
      - The 0.5 deg LSB is smaller than the smallest drawn cap_cmim.
      - high
@@ -65,21 +67,27 @@ named bench on the schematics.
      - Replica and VQ fed from VCC, every bias current into an on-chip
        diode.
      - trim bench, vcc_minus_vq_v and vov_min_v
-     - Held at tt: VCC - VQ = 0.47 V, smallest overdrive 0.15 V.
+     - Held: VCC - VQ is 0.47, 0.30 and 0.65 V and the smallest overdrive
+       0.16, 0.17 and 0.18 V (tt, slow, fast). The slow-hot crossing is not
+       run yet.
    * - R6
      - Followers and core lack headroom at slow.
      - high
      - Bases 0.15 V below VCC, lv NMOS sinks, swing limits.
      - startup bench, sink_vds_min_v, vbc_core_max_v,
        follower_imin_ratio
-     - Held at tt: sink Vds 0.27 V, core Vbc 0.36 V, follower minimum
-       current 0.33 of its mean.
+     - Held: at slow the sink Vds is 0.21 V, the core's peak Vbc 0.29 V and
+       the follower's least current 0.36 of its mean, with a 0.50 V tank.
+       At fast the peak Vce is 1.18 V.
    * - R7
      - A one-stage preamp at 0.3 V common mode cannot reach a gain of 20.
      - high
      - Two resistor-loaded stages, PMOS first, PMOS-input StrongARM.
      - sense bench, preamp_gain and offset_deg
-     - See section 2.
+     - Gain 39.8, 53.7 and 27.3 (tt, slow, fast), output common mode 0.40
+       to 0.42 V. Offset 3-sigma 1.9 deg over 10 seeds at tt, with the
+       doubler sensitivity taken as 0.9 mV a degree. The fast-hot-low-supply
+       crossing is not run yet.
    * - R8
      - Doubler mismatch and 2f common mode are missing from the residual
        budget.
@@ -93,9 +101,10 @@ named bench on the schematics.
      - high
      - Wider modulator, low-capacitance buffer input stage.
      - top.pout_dbm at every corner
-     - Met at tt (-14.7 dBm). The doubler output at DP/DN is 28 mV peak,
-       under the planned 60 mV, and the buffer's gain makes up the
-       difference at tt.
+     - Met: -12.6, -17.97 and -11.0 dBm (tt, slow, fast). The doubler
+       gives about 25 mV peak at DP/DN, under the planned 60 mV, so the
+       buffer runs at 16 mA, and the slow corner has 0.03 dB of margin. The
+       .ac check from DP/DN to the load is not run yet.
    * - R10
      - Sixteen seeds cannot set the model's sigmas.
      - medium
@@ -108,8 +117,9 @@ named bench on the schematics.
      - Every top row at bb = 500 MHz in one run for each corner, short
        benches, faults on short benches.
      - time of one top run; time of CI
-     - One top run takes 6.9 minutes of CPU on one thread, over the
-       5 minutes planned. See README.
+     - One top run takes TOPTIME minutes of CPU on one thread at tt, over
+       the 5 minutes planned. The whole sign-off run takes 12 minutes on 8
+       cores. See README.
 
 2. Second review
 ================
@@ -134,7 +144,7 @@ with their state.
        calibrated code at every corner, with both spurs held to 25 dB,
        and the doubler sized to meet them.
      - Holds for the plan. Not built yet, listed in signoff/pending. The
-       matched schematic gives 84 dB of 10 GHz rejection at tt, which
+       matched schematic gives 79 dB or more of 10 GHz rejection, which
        says nothing about mismatch.
    * - S2
      - The model's 200 draws share one set of 32 code phases, so splitter

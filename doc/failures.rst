@@ -81,14 +81,14 @@ corner unless a corner is named. Each note gives the cause and the fix.
    switches toggle there, and the kick to the I-side bias settles through
    the 1 kohm and 1 pF input coupling in about 1 ns a time constant. Codes
    are now held for 3.5 ns and read over the last 1 ns, which gives a
-   smooth curve (largest step 0.748 deg at tt).
+   smooth curve (largest step 0.741 deg at tt).
 
 2.7 Largest step on the limit
    The step falls from about 0.75 to 0.36 deg across the codes, because the
    I amplitude falls by about 35 % as the code rises. The largest step is
-   0.748 deg at tt against 0.75 deg. A complementary bank on the Q node
+   0.741 deg at tt against 0.75 deg, which leaves almost no margin. A complementary bank on the Q node
    was not used because the Q node moves about 0.27 deg a femtofarad, which
-   needs a unit near 1 fF. Open, see signoff/pending.
+   needs a unit near 1 fF.
 
 3. Whole circuit
 ================
@@ -99,11 +99,60 @@ corner unless a corner is named. Each note gives the cause and the fix.
    thresholds now sit at mid-supply.
 
 3.2 Logic unknown after power-up
-   The flops reset on the falling edge of RST_N, which a reset held low from
-   time zero never gives, so the trim stayed unknown. The bench clock now
-   rises once during reset, at 10 ns, which resets the flops as a real
-   clocked reset would.
+   Icarus resets the flops on a falling edge of RST_N, which a reset held
+   low from time zero never gives, so the trim stayed unknown. The bench
+   clock now rises once during reset, at 10 ns, and the flops take their
+   reset state on that edge.
 
 3.3 Carrier off frequency
    VTUNE at half of VDD gave a 20.75 GHz carrier with the real load. The
    bench tunes to 0.5 V, near 20 GHz.
+
+3.4 Output short at the slow corner
+   The doubler gives about 25 mV peak at DP/DN, under the planned 60 mV, so
+   the output at the slow corner depends on the buffer's current. Three
+   runs of the top bench at slow were made. With the buffer bias at
+   100 uA the output was -20.1 dBm, at 130 uA -18.8 dBm, and at 160 uA
+   -17.97 dBm, which meets the -18 dBm limit with 0.03 dB to spare. The
+   bias is now 160 uA (4.8 mA pre-stage, 11.2 mA output pair), and the
+   power at tt is 41.8 mW against 44 mW. A larger doubler output would give
+   the margin back.
+
+4. Sense path and buffer
+========================
+
+4.1 Preamp gain from a strong-inversion pair
+   A 40/1 um input pair in strong inversion gave a gain of 6.7. The input
+   pairs are now wide and short, in weak inversion.
+
+4.2 Preamp gain at the fast corner
+   Pure resistor loads gave a gain of 17 at fast, because gm/ID times the
+   load drop is capped at a 0.3 V input common mode. NMOS sinks now carry
+   half of the second stage's current, which doubles its load resistors.
+
+4.3 Offset read with no mismatch
+   A 20 GHz ripple switched on at full amplitude leaves a decaying DC error
+   behind the low-pass, which the offset search read as 0.3 mV. The ripple
+   now ramps up over 2 ns.
+
+4.4 Settling read past the decision
+   Settling read 6.7 ns because the check ran past the evaluation edge into
+   the comparator's kickback. It is judged up to that edge, and reports
+   10 ns if still outside the band there. The final level is an operating
+   point at the final DC input, not a value after the kickback.
+
+4.5 Comparator offset from an unequal latch load
+   The comparator showed 2 to 3 mV of offset with no mismatch, from the Q
+   load on one latch node only. Q is buffered by an inverter and the other
+   latch node carries an identical dummy.
+
+4.6 Comparator offset sigma
+   The latch pairs weigh 0.4 to 0.5 of their threshold spread, which gave a
+   3.4 mV sigma. Larger, long-channel latch devices bring it to 3.0 mV, on
+   the 3 mV target. Slow decisions with the long latch devices then needed
+   3 ns search runs, not 1.5 ns.
+
+4.7 Buffer gain at 20 GHz
+   Emitter and base resistance degenerate small devices, so the first
+   buffer had a gain of 1.2 at 20 GHz. The pre-stage is now Nx=3 with
+   210 ohm loads and the output pair Nx=6.

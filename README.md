@@ -25,33 +25,40 @@ comparator, and a successive-approximation search (`rtl/cal_sar.sv`) sets a
 
 ## 1. Results
 
-The figures below come from `signoff sim signoff/hogdub.toml BENCH --corner
-CORNER` on the schematics (no block is drawn yet), with the top bench at a
-500 MHz baseband. Each corner is one run. Rows marked open stand in
-`signoff/pending`.
+The figures below come from one `signoff run signoff/hogdub.toml` (the run
+that `make test` makes) on the schematics, with estimated wire loads, since
+no block is drawn yet. The top bench runs with a 500 MHz baseband, and each
+corner is one run. The sense offset is the 3-sigma of 10 fixed mismatch
+seeds at tt.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Quadrature error after calibration (deg) | at most 3 | 0.74 | 1.04 | 1.26 | top |
-| Quadrature error before calibration (deg) | reported | 0.29 | -1.68 | 1.94 | top |
+| Quadrature error after calibration (deg) | at most 3 | 0.76 | 1.04 | 1.25 | top |
+| Quadrature error before calibration (deg) | reported | 0.28 | -1.72 | 1.92 | top |
 | Trim code chosen | | 17 | 22 | 15 | top |
-| Output at 20 GHz into 50 ohm (dBm) | at least -18 | -14.7 | -20.1 (open) | -13.8 | top |
-| 10 GHz feedthrough below carrier (dB) | at least 25 | 83.8 | 86.3 | 87.0 | top |
-| 30 GHz spur below carrier (dB) | at least 25 | 99.1 | 93.9 | 84.3 | top |
-| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 45.6 | 80.9 | 100.3 | top |
-| Supply power (mW) | at most 44 at tt | 34.7 | 30.3 | 39.7 | top |
+| Output at 20 GHz into 50 ohm (dBm) | at least -18 | -12.6 | -17.97 | -11.0 | top |
+| 10 GHz feedthrough below carrier (dB) | at least 25 | 82.4 | 90.2 | 79.3 | top |
+| 30 GHz spur below carrier (dB) | at least 25 | 89.7 | 94.0 | 99.7 | top |
+| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 85.3 | 77.4 | 73.7 | top |
+| Supply power (mW) | at most 44 at tt | 41.8 | 36.5 | 48.0 | top |
 | Lowest doubled carrier (GHz) | at most 19.6 | 18.63 | 18.06 | 19.28 | tune |
-| Highest doubled carrier (GHz) | at least 20.4 | 21.39 | 20.64 | 22.22 | tune |
-| Trim span, codes 0 to 31 (deg) | at least 16 | 17.21 | 16.56 | 17.01 | trim |
-| Largest trim step (deg) | at most 0.75 | 0.748 | 0.728 | 0.728 | trim |
-| Oscillator start-up to 90 % (ns) | at most 10 | 2.37 | 2.62 | 2.26 | startup |
+| Highest doubled carrier (GHz) | at least 20.4 | 21.39 | 20.64 | 22.21 | tune |
+| Trim span, codes 0 to 31 (deg) | at least 16 | 17.38 | 16.60 | 17.02 | trim |
+| Largest trim step (deg) | at most 0.75 | 0.741 | 0.729 | 0.728 | trim |
+| Sense settling after a trim step (ns) | at most 5 | 3.85 | 3.95 | 4.05 | sense |
+| Sense offset, 3-sigma (deg) | within 3 | 1.91 | | | sense |
+| Oscillator start-up to 90 % (ns) | at most 10 | 2.49 | 2.62 | 2.26 | startup |
 | Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -96.0 | -95.6 | -96.3 | pn |
 
-The 10 and 30 GHz spurs are those of matched devices, where the quads'
-symmetry cancels both. Their mismatch run is not built yet. The phase noise
-is an estimate from Leeson's formula with the coil's Q of 10 and a noise
-factor taken from `.noise` at the operating point, because ngspice has no
-periodic noise analysis.
+Every row above is met on the schematic. The output at the slow corner and
+the largest trim step at tt have almost no margin. The 10 and 30 GHz spurs
+are those of matched devices, where the quads' symmetry cancels both, and
+their mismatch run is not built yet. The phase noise is an estimate from
+Leeson's formula with the coil's Q of 10 and a noise factor taken from
+`.noise` at the operating point, because ngspice has no periodic noise
+analysis. The model, the model agreement, the logic bench and the logic flow
+are not built yet, so their rows stand in `signoff/pending` and the verdict
+is SIGNOFF OPEN.
 
 ## 2. Use
 
