@@ -15,7 +15,7 @@ SEEDS   ?= 20
 CORNERS ?= tt,slow,fast
 BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
 
-.PHONY: all rtl typ corners mc tune test unit signoff core cal sta clean
+.PHONY: all rtl typ corners mc tune test unit deps signoff core cal sta clean
 
 all: rtl
 
@@ -64,8 +64,15 @@ tune: rtl
 
 test: unit signoff
 
-unit:
-	$(PYTHON) -m pytest -q tests
+# The tests run on the system Python, where Debian's packages install.
+TEST_PYTHON ?= /usr/bin/python3
+
+unit: deps
+	$(TEST_PYTHON) -m pytest -q tests
+
+deps:
+	@$(TEST_PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
+	    apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest >/dev/null; }
 
 signoff: rtl
 	@status=0; \

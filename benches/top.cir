@@ -12,6 +12,7 @@ Hogdub whole circuit: start-up calibration, carrier and BPSK
 .control
 set num_threads=1
 save v(outp) v(outn) v(xhog.xanalog.xcore.ip) v(xhog.xanalog.xcore.in) v(xhog.xanalog.xcore.qp) v(xhog.xanalog.xcore.qn)
++ v(xhog.xanalog.dp) v(xhog.xanalog.dn)
 + v(xhog.trim4) v(xhog.trim3) v(xhog.trim2) v(xhog.trim1) v(xhog.trim0) v(done)
 + i(vvcc) i(vvdd) v(vcc) v(vdd)
 tran 1p 96n 0 2p
@@ -47,10 +48,12 @@ let ip = v(xhog.xanalog.xcore.ip)
 let in = v(xhog.xanalog.xcore.in)
 let qp = v(xhog.xanalog.xcore.qp)
 let qn = v(xhog.xanalog.xcore.qn)
+let dp = v(xhog.xanalog.dp)
+let dn = v(xhog.xanalog.dn)
 let outp = v(outp)
 let outn = v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt ip in qp qn outp outn
+wrdata top.txt ip in qp qn dp dn outp outn
 .endc
 .end

@@ -33,17 +33,17 @@ wire loads.
      - The I-side capacitance is sized on the loaded node.
      - trim bench, phase_err_0_deg and phase_err_31_deg; top
        phase_before_deg and code
-     - Held at every corner: -10.4 and +7.0 deg at codes 0 and 31 at tt,
-       -12.1 and +4.5 deg at slow, -8.4 and +8.6 deg at fast. Code 10000
-       is 0.0 deg at tt, and the top bench chooses codes 17, 22 and 15.
+     - Held at every corner: -10.4 and +6.9 deg at codes 0 and 31 at tt,
+       -12.1 and +4.4 deg at slow, -8.4 and +8.6 deg at fast. Code 10000
+       is 0.0 deg at tt, and the top bench chooses codes 17, 22 and 14.
    * - R2
      - A bank sized for 15.5 deg at tt spans only 15.2 deg at slow and
        fast.
      - high
      - Span sized for at least 16.6 deg at tt.
      - trim.span_deg, trim.step_max_deg
-     - Met at every corner: span 17.4, 16.6 and 17.0 deg, largest step
-       0.741, 0.729 and 0.728 deg (tt, slow, fast). The step at tt leaves
+     - Met at every corner: span 17.3, 16.5 and 17.0 deg, largest step
+       0.743, 0.725 and 0.724 deg (tt, slow, fast). The step at tt leaves
        almost no margin, because the step falls from about 0.75 to 0.36 deg
        across the codes.
    * - R3
@@ -68,7 +68,7 @@ wire loads.
        diode.
      - trim bench, vcc_minus_vq_v and vov_min_v
      - Held: VCC - VQ is 0.47, 0.30 and 0.65 V and the smallest overdrive
-       0.16, 0.17 and 0.18 V (tt, slow, fast). The slow-hot crossing is not
+       0.17, 0.17 and 0.18 V (tt, slow, fast). The slow-hot crossing is not
        run yet.
    * - R6
      - Followers and core lack headroom at slow.
@@ -101,10 +101,11 @@ wire loads.
      - high
      - Wider modulator, low-capacitance buffer input stage.
      - top.pout_dbm at every corner
-     - Met: -12.6, -17.97 and -11.0 dBm (tt, slow, fast). The doubler
-       gives about 25 mV peak at DP/DN, under the planned 60 mV, so the
-       buffer runs at 16 mA, and the slow corner has 0.03 dB of margin. The
-       .ac check from DP/DN to the load is not run yet.
+     - Met: -13.2, -17.5 and -11.8 dBm (tt, slow, fast). The doubler
+       gives about 21 mV peak at DP/DN, under the planned 60 mV, so the
+       buffer runs at 16 mA and the modulator is 20 um wide. The gain from
+       DP/DN to the load is GAINS (tt, slow, fast), taken at the carrier
+       from the top run rather than from .ac.
    * - R10
      - Sixteen seeds cannot set the model's sigmas.
      - medium
@@ -117,8 +118,8 @@ wire loads.
      - Every top row at bb = 500 MHz in one run for each corner, short
        benches, faults on short benches.
      - time of one top run; time of CI
-     - One top run takes TOPTIME minutes of CPU on one thread at tt, over
-       the 5 minutes planned. The whole sign-off run takes 12 minutes on 8
+     - One top run takes 6.9 minutes of CPU on one thread at tt, 44 %
+       over the 5 minutes planned for 100 ns. CI takes 11 minutes on 8
        cores. See README.
 
 2. Second review

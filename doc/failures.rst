@@ -115,8 +115,15 @@ corner unless a corner is named. Each note gives the cause and the fix.
    100 uA the output was -20.1 dBm, at 130 uA -18.8 dBm, and at 160 uA
    -17.97 dBm, which meets the -18 dBm limit with 0.03 dB to spare. The
    bias is now 160 uA (4.8 mA pre-stage, 11.2 mA output pair), and the
-   power at tt is 41.8 mW against 44 mW. A larger doubler output would give
-   the margin back.
+   power at tt is 41.8 mW against 44 mW.
+
+3.5 Output short again with wire loads
+   Estimated wire loads between the blocks (10 fF on the tank and follower
+   nets, 5 fF on DP/DN and MP/MN, 15 fF on the outputs) brought the output
+   at slow down to -18.67 dBm. The modulator's Ron into the buffer's input
+   capacitance was the weak point, so the modulator was widened from 12 to
+   20 um. A run at slow gave -17.84 dBm at 16 um and -17.49 dBm at 20 um.
+   A larger doubler output would give more margin than either.
 
 4. Sense path and buffer
 ========================

@@ -262,6 +262,14 @@ def top(folder):
     figures = {"phase_before_deg": before["phase_error_deg"], "residual_deg": abs(after["phase_error_deg"])}
     tones = carrier_tones(time, output, carrier_start * 1e-9, carrier_stop * 1e-9, 18e9, 22e9)
     figures |= tones
+
+    # doubler output and the gain from it to the load, at the carrier
+    grid, samples = window_samples(time, signal(columns, "dp-dn"), carrier_start * 1e-9, carrier_stop * 1e-9, 44e9)
+    doubled = abs(phasor(grid, samples, tones["carrier_ghz"] * 1e9))
+    grid, samples = window_samples(time, output, carrier_start * 1e-9, carrier_stop * 1e-9, 44e9)
+    if doubled == 0:
+        raise WaveformError("no carrier at DP-DN")
+    figures |= {"dp_20g_mv": doubled * 1e3, "gain_dp_load": abs(phasor(grid, samples, tones["carrier_ghz"] * 1e9)) / doubled}
     if baseband > 0:
         figures |= suppression(time, output, baseband_start * 1e-9, baseband_stop * 1e-9,
                                tones["carrier_ghz"] * 1e9, baseband)

@@ -10,7 +10,7 @@ XSPLITTER GND INP INN IP IN QP QN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB splitter
 XDOUBLER   IP IN QP QN   DP DN GND quad w=10u l=0.13u ng=4   $ Ron about 190 ohm at Vov 0.3 V
 
 * modulator
-XMODULATOR DP DN BBP BBN MP MN GND quad w=12u l=0.13u ng=4   $ wider only slightly, its junctions load DP/DN
+XMODULATOR DP DN BBP BBN MP MN GND quad w=20u l=0.13u ng=4   $ Ron into the buffer input, 20u gave 1.2 dB more than 12u at slow
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

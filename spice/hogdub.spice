@@ -20,6 +20,20 @@ xbuffer VCC GND IB_BUF MP MN OUTP OUTN                           buffer
 xpreamp VDD GND IB_PRE DP DN SENSEP SENSEN                       preamp
 xcomp   VDD GND CLK SENSEP SENSEN CMP                            comparator
 
+* estimated wire loads between blocks
+cwtp    TP     GND 10f
+cwtn    TN     GND 10f
+cwop    OP     GND 10f
+cwon    ON     GND 10f
+cwdp    DP     GND 5f
+cwdn    DN     GND 5f
+cwmp    MP     GND 5f
+cwmn    MN     GND 5f
+cwoutp  OUTP   GND 15f
+cwoutn  OUTN   GND 15f
+cwsp    SENSEP GND 3f
+cwsn    SENSEN GND 3f
+
 .ends hogdub_analog
 
 * ---------------------------------------------------------------------------

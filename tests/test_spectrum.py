@@ -89,6 +89,8 @@ def test_top_run():
     assert figures["feed10_dbc"] == pytest.approx(32.0, abs=0.3)
     assert figures["spur30_dbc"] == pytest.approx(36.0, abs=0.3)
     assert figures["suppression_db"] == pytest.approx(26.0 + 20 * spectrum.math.log10(2 / spectrum.math.pi), abs=0.4)
+    assert figures["dp_20g_mv"] == pytest.approx(32.0, abs=0.5)
+    assert figures["gain_dp_load"] == pytest.approx(0.08 / 0.032, abs=0.05)
 
 
 # ---------------------------------------------------------------------------

@@ -70,8 +70,10 @@ residual = np.where(time < 4e-9, 0.0, 0.08 * 10 ** (-26 / 20))
 output = (0.08 * symbol + residual) * np.cos(2 * math.pi * 20.04e9 * time) \
     + tone(time, 0.08 * 10 ** (-32 / 20), 10.02e9) + tone(time, 0.08 * 10 ** (-36 / 20), 30.06e9)
 (HERE / "top_run").mkdir(exist_ok=True)
+doubled = tone(time, 0.032, 20.04e9, 40)
 write("top_run/top.txt", time, {"ip": 0.3 + i_diff / 2, "in": 0.3 - i_diff / 2, "qp": 0.9 + q_diff / 2,
-                                "qn": 0.9 - q_diff / 2, "outp": 1.0 + output / 2, "outn": 1.0 - output / 2}, 4)
+                                "qn": 0.9 - q_diff / 2, "dp": 0.3 + doubled / 2, "dn": 0.3 - doubled / 2,
+                                "outp": 1.0 + output / 2, "outn": 1.0 - output / 2}, 4)
 (HERE / "top_run/run.log").write_text(f"* {STAMP}\n" + "".join(
     f"{name} = {value}\n" for name, value in (("before_from_ns", 1), ("before_to_ns", 2), ("carrier_from_ns", 2),
                                               ("carrier_to_ns", 4), ("bb_from_ns", 4), ("bb_to_ns", 12),

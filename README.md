@@ -33,25 +33,26 @@ seeds at tt.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Quadrature error after calibration (deg) | at most 3 | 0.76 | 1.04 | 1.25 | top |
-| Quadrature error before calibration (deg) | reported | 0.28 | -1.72 | 1.92 | top |
-| Trim code chosen | | 17 | 22 | 15 | top |
-| Output at 20 GHz into 50 ohm (dBm) | at least -18 | -12.6 | -17.97 | -11.0 | top |
-| 10 GHz feedthrough below carrier (dB) | at least 25 | 82.4 | 90.2 | 79.3 | top |
-| 30 GHz spur below carrier (dB) | at least 25 | 89.7 | 94.0 | 99.7 | top |
-| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 85.3 | 77.4 | 73.7 | top |
-| Supply power (mW) | at most 44 at tt | 41.8 | 36.5 | 48.0 | top |
-| Lowest doubled carrier (GHz) | at most 19.6 | 18.63 | 18.06 | 19.28 | tune |
-| Highest doubled carrier (GHz) | at least 20.4 | 21.39 | 20.64 | 22.21 | tune |
-| Trim span, codes 0 to 31 (deg) | at least 16 | 17.38 | 16.60 | 17.02 | trim |
-| Largest trim step (deg) | at most 0.75 | 0.741 | 0.729 | 0.728 | trim |
+| Quadrature error after calibration (deg) | at most 3 | 0.71 | 0.96 | 0.70 | top |
+| Quadrature error before calibration (deg) | reported | 0.30 | -1.74 | 1.90 | top |
+| Trim code chosen | | 17 | 22 | 14 | top |
+| Output at 20 GHz into 50 ohm (dBm) | at least -18 | -13.2 | -17.5 | -11.8 | top |
+| 10 GHz feedthrough below carrier (dB) | at least 25 | 88.1 | 85.5 | 74.7 | top |
+| 30 GHz spur below carrier (dB) | at least 25 | 91.6 | 99.1 | 84.9 | top |
+| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 86.3 | 71.8 | 53.9 | top |
+| Supply power (mW) | at most 44 at tt | 41.7 | | | top |
+| Lowest doubled carrier (GHz) | at most 19.6 | 18.54 | 17.98 | 19.17 | tune |
+| Highest doubled carrier (GHz) | at least 20.4 | 21.24 | 20.51 | 22.06 | tune |
+| Trim span, codes 0 to 31 (deg) | at least 16 | 17.31 | 16.54 | 16.98 | trim |
+| Largest trim step (deg) | at most 0.75 | 0.743 | 0.725 | 0.724 | trim |
 | Sense settling after a trim step (ns) | at most 5 | 3.85 | 3.95 | 4.05 | sense |
-| Sense offset, 3-sigma (deg) | within 3 | 1.91 | | | sense |
-| Oscillator start-up to 90 % (ns) | at most 10 | 2.49 | 2.62 | 2.26 | startup |
-| Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -96.0 | -95.6 | -96.3 | pn |
+| Sense offset, 3-sigma of 10 seeds (deg) | within 3 | 1.91 | | | sense |
+| Oscillator start-up to 90 % (ns) | at most 10 | 2.49 | 2.62 | 2.36 | startup |
+| Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -95.9 | -95.5 | -96.2 | pn |
 
-Every row above is met on the schematic. The output at the slow corner and
-the largest trim step at tt have almost no margin. The 10 and 30 GHz spurs
+Every row above is met on the schematic. The output at the slow corner has
+0.5 dB of margin, the largest trim step at tt 0.007 deg and the highest
+carrier at slow 0.11 GHz. The 10 and 30 GHz spurs
 are those of matched devices, where the quads' symmetry cancels both, and
 their mismatch run is not built yet. The phase noise is an estimate from
 Leeson's formula with the coil's Q of 10 and a noise factor taken from
@@ -60,11 +61,25 @@ analysis. The model, the model agreement, the logic bench and the logic flow
 are not built yet, so their rows stand in `signoff/pending` and the verdict
 is SIGNOFF OPEN.
 
+The trim sweep of the same run is shown below. Code 10000 sits on
+quadrature at tt, and the corners move the curve by about 2 deg each way.
+
+![Quadrature error against trim code](doc/trim_curve.png)
+
+The output spectrum at tt is shown below, first with the baseband static and
+then at 500 MHz. Note that the baseband's own edges reach the output as odd
+harmonics of 500 MHz at about -40 dBm, through the modulator's gate
+capacitance. The specification sets no limit on them. Both plots are drawn
+by `scripts/plot_results.py` from the sign-off run.
+
+![Output spectrum at tt](doc/spectrum.png)
+
 ## 2. Use
 
 The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off tool
-installed on the project's machines. `signoff run` checks every row of the
+`$PDK_ROOT`, Python 3 with NumPy, and `signoff`, the sign-off tool installed
+on the project's machines. `make test` installs Debian's python3-numpy and
+python3-pytest for the system Python when they are missing. `signoff run` checks every row of the
 specification at every corner and ends with one verdict line. Only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every miss is listed in
 `signoff/pending`.
@@ -95,14 +110,20 @@ Runs land in `build/`, one folder a target, with each deck, log and figure.
 | `spice/` | one block a file, and `hogdub.spice`, which wires them |
 | `benches/` | ngspice decks, one a bench, with shared fixtures |
 | `rtl/` | the calibration search |
-| `scripts/` | `spectrum.py`, tone power, spurs and I-Q phase by FFT |
+| `scripts/` | `spectrum.py` (tone power, spurs and I-Q phase by FFT) and `plot_results.py` |
 | `tests/` | tests of the script, generated tone cases, planted faults |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the plots |
 
 ## 4. Run time
 
-One top run (96 ns of the whole circuit, logic in Icarus through d_cosim)
-takes 6.9 minutes of CPU on one thread at tt. The plan allows 5 minutes for
-each 100 ns. The run is limited by the 1 ps maximum step that the 30 GHz
-spur measurement needs and by the PSP MOS models of about 70 devices.
+One top run (96 ns of the whole circuit, with the logic in Icarus through
+d_cosim) took 6.9 minutes of CPU on one thread at tt (`signoff sim
+signoff/hogdub.toml top --corner tt --at bb=5e8 -j 1`, measured with the
+shell's `time`). That is 7.2 minutes for each 100 ns, 44 % over the
+5 minutes that the plan allows. The run is bound by the 2 ps largest step,
+which the 30 GHz spur and the I-Q phase at 10 GHz need, and by its
+100 or so transistors, most of them PSP MOS devices. `.ci/run` on a clean clone took
+11 minutes on 8 cores, against the 30 minutes aimed at. Of that, the
+sign-off's spec check took 8 minutes, the planted fault's three trim runs
+4 minutes, and the script tests 4 seconds.
