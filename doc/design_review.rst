@@ -9,12 +9,12 @@ Hogdub design review
 1. Findings
 ===========
 
-The plan was reviewed from the specification alone before any circuit was
-designed. Each finding below was shown by a worked case, fixed in the plan,
-and is covered by the bench row or run named. The status column gives the
-state of the schematics at the tt, slow and fast corners. Figures come from
-the sign-off run that ``make test`` makes, on the schematics with estimated
-wire loads.
+The Hogdub architecture was reviewed against the Hogdub specification
+before any circuit was designed. Each finding below was shown by a worked
+case, fixed in the architecture, and is covered by the bench row or run
+named. The status column gives the state of the schematics at the tt, slow
+and fast corners. Figures come from the sign-off run that ``make test``
+makes, on the schematics with estimated wire loads.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -102,10 +102,11 @@ wire loads.
      - Wider modulator, low-capacitance buffer input stage.
      - top.pout_dbm at every corner
      - Met: -13.2, -17.5 and -11.8 dBm (tt, slow, fast). The doubler
-       gives about 21 mV peak at DP/DN, under the planned 60 mV, so the
+       gives about 20 mV peak at DP/DN, under the planned 60 mV, so the
        buffer runs at 16 mA and the modulator is 20 um wide. The gain from
-       DP/DN to the load is GAINS (tt, slow, fast), taken at the carrier
-       from the top run rather than from .ac.
+       DP/DN to the load is 3.3, 2.1 and 3.9 (tt, slow, fast), above the
+       1.32 planned, taken at the carrier from the top run rather than from
+       .ac.
    * - R10
      - Sixteen seeds cannot set the model's sigmas.
      - medium
@@ -119,13 +120,13 @@ wire loads.
        benches, faults on short benches.
      - time of one top run; time of CI
      - One top run takes 6.9 minutes of CPU on one thread at tt, 44 %
-       over the 5 minutes planned for 100 ns. CI takes 11 minutes on 8
-       cores. See README.
+       over the 5 minutes planned for 100 ns. CI takes 11 to 12 minutes
+       on 8 cores. See README.
 
 2. Second review
 ================
 
-A second reading of the plan found two further cases. They are entered here
+A second reading of the Hogdub architecture found two further cases. They are entered here
 with their state.
 
 .. list-table:: Second review

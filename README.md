@@ -23,6 +23,30 @@ comparator, and a successive-approximation search (`rtl/cal_sar.sv`) sets a
                    ^ CLK, RST_N
 ```
 
+The macro is the subcircuit `hogdub` in `spice/hogdub.spice`. Its ports are
+listed in the following table.
+
+| Port | Direction | Function |
+|---|---|---|
+| VCC | supply | 1.50 V (1.43 to 1.58 V), npn13G2 blocks and the Q-side bias |
+| VDD | supply | 1.20 V (1.08 to 1.32 V), MOS blocks and logic |
+| GND | supply | ground |
+| VTUNE | input | tuning voltage, 0.1 V to VDD - 0.1 V; 0.5 V gives about 20 GHz at tt |
+| IB_VCO | input | 250 uA from VCC into an on-chip NMOS diode |
+| IB_SPL | input | 150 uA from VCC into the splitter's replica |
+| IB_BUF | input | 160 uA from VCC into an on-chip NMOS diode |
+| IB_PRE | output | 40 uA drawn from an on-chip PMOS diode to ground |
+| CLK | input | 100 MHz calibration clock; the comparator decides on its falling edge |
+| RST_N | input | low holds the trim at 10000; calibration starts on release |
+| BBP, BBN | input | baseband, 0 to VDD, on the modulator gates |
+| OUTP, OUTN | output | 20 GHz carrier into 50 ohm differential |
+| DONE | output | high once the fifth decision is taken |
+
+The search takes its five decisions on the second to sixth rising edges of
+CLK after RST_N is released, and the code holds from then on. In
+simulation CLK must rise once while RST_N is low, because Icarus resets the
+flops only on an edge.
+
 ## 1. Results
 
 The figures below come from one `signoff run signoff/hogdub.toml` (the run
@@ -121,9 +145,9 @@ One top run (96 ns of the whole circuit, with the logic in Icarus through
 d_cosim) took 6.9 minutes of CPU on one thread at tt (`signoff sim
 signoff/hogdub.toml top --corner tt --at bb=5e8 -j 1`, measured with the
 shell's `time`). That is 7.2 minutes for each 100 ns, 44 % over the
-5 minutes that the plan allows. The run is bound by the 2 ps largest step,
+5 minutes that the Hogdub architecture (section 6) allows. The run is bound by the 2 ps largest step,
 which the 30 GHz spur and the I-Q phase at 10 GHz need, and by its
 100 or so transistors, most of them PSP MOS devices. `.ci/run` on a clean clone took
-11 minutes on 8 cores, against the 30 minutes aimed at. Of that, the
+11 to 12 minutes on 8 cores, against the 30 minutes aimed at. Of that, the
 sign-off's spec check took 8 minutes, the planted fault's three trim runs
 4 minutes, and the script tests 4 seconds.
