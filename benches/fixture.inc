@@ -2,11 +2,7 @@
 * fixture.inc    Supplies, bias currents and tuning voltage
 * ---------------------------------------------------------------------------
 
-.param ib_vco    = 250u
-.param ib_spl    = 150u
-.param ib_buf    = 160u
-.param ib_pre    = 40u
-.param vtune     = 0.5
+.include bias.inc
 .param vtune_end = {vtune}
 .param tune_step = 1
 

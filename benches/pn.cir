@@ -9,13 +9,15 @@ Hogdub phase noise: Leeson estimate from coil Q and .noise
 * Supplies and bias, DC for the operating point
 * ---------------------------------------------------------------------------
 
+.include bias.inc
+
 VCC      vcc    0      {vcc}
 VDD      vdd    0      {vdd}
-IVCO     vcc    ib_vco 250u
-ISPL     vcc    ib_spl 150u
-IBUF     vcc    ib_buf 160u
-IPRE     ib_pre 0      40u
-VTSRC    vtsrc  0      DC 0.45 AC 1
+IVCO     vcc    ib_vco {ib_vco}
+ISPL     vcc    ib_spl {ib_spl}
+IBUF     vcc    ib_buf {ib_buf}
+IPRE     ib_pre 0      {ib_pre}
+VTSRC    vtsrc  0      DC {vtune} AC 1
 RTUNE    vtsrc  vtune  1k
 
 * circuit temperature for kT

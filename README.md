@@ -72,7 +72,7 @@ seeds at tt.
 | Sense settling after a trim step (ns) | at most 5 | 3.85 | 3.95 | 4.05 | sense |
 | Sense offset, 3-sigma of 10 seeds (deg) | within 3 | 1.91 | | | sense |
 | Oscillator start-up to 90 % (ns) | at most 10 | 2.49 | 2.62 | 2.36 | startup |
-| Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -95.9 | -95.5 | -96.2 | pn |
+| Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -96.1 | -95.9 | -96.4 | pn |
 
 Every row above is met on the schematic. The output at the slow corner has
 0.5 dB of margin, the largest trim step at tt 0.007 deg and the highest
