@@ -120,7 +120,7 @@ makes, on the schematics with estimated wire loads.
        benches, faults on short benches.
      - time of one top run; time of CI
      - One top run takes 6.9 minutes of CPU on one thread at tt, 44 %
-       over the 5 minutes planned for 100 ns. CI takes 11 to 12 minutes
+       over the 5 minutes planned for 100 ns. CI takes 11 to 14 minutes
        on 8 cores. See README.
 
 2. Second review

@@ -148,6 +148,6 @@ shell's `time`). That is 7.2 minutes for each 100 ns, 44 % over the
 5 minutes that the Hogdub architecture (section 6) allows. The run is bound by the 2 ps largest step,
 which the 30 GHz spur and the I-Q phase at 10 GHz need, and by its
 100 or so transistors, most of them PSP MOS devices. `.ci/run` on a clean clone took
-11 to 12 minutes on 8 cores, against the 30 minutes aimed at. Of that, the
-sign-off's spec check took 8 minutes, the planted fault's three trim runs
-4 minutes, and the script tests 4 seconds.
+11 to 14 minutes on 8 cores over three runs, against the 30 minutes aimed
+at. Of that, the sign-off's spec check took about 8 minutes, the planted
+fault's three trim runs 4 to 5 minutes, and the script tests 4 seconds.
