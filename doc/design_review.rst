@@ -103,7 +103,7 @@ makes, on the schematics with estimated wire loads.
      - top.pout_dbm at every corner
      - Met: -13.2, -17.5 and -11.8 dBm (tt, slow, fast). The doubler
        gives about 20 mV peak at DP/DN, under the planned 60 mV, so the
-       buffer runs at 16 mA and the modulator is 20 um wide. The gain from
+       buffer runs at 14.8 mA and the modulator is 20 um wide. The gain from
        DP/DN to the load is 3.3, 2.1 and 3.9 (tt, slow, fast), above the
        1.32 planned, taken at the carrier from the top run rather than from
        .ac.

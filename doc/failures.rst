@@ -114,8 +114,10 @@ corner unless a corner is named. Each note gives the cause and the fix.
    runs of the top bench at slow were made. With the buffer bias at
    100 uA the output was -20.1 dBm, at 130 uA -18.8 dBm, and at 160 uA
    -17.97 dBm, which meets the -18 dBm limit with 0.03 dB to spare. The
-   bias is now 160 uA (4.8 mA pre-stage, 11.2 mA output pair), and the
-   power at tt is 41.8 mW against 44 mW.
+   bias is now 160 uA (30x and 70x mirrors, 14.8 mA for the whole buffer
+   at tt), and the power at tt is 41.7 mW against 44 mW. The higher bias
+   also drops the buffer's base bias to 0.26 V below VCC, so the pre-stage
+   runs with 0.20 V of forward Vbc at DC.
 
 3.5 Output short again with wire loads
    Estimated wire loads between the blocks (10 fF on the tank and follower

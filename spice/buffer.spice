@@ -7,45 +7,46 @@
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* IB (160 uA from VCC) sets 4.8 mA in the pre-stage and 11.2 mA in the
-* output pair, for -18 dBm out at the slow corner.
-XMREF  IB   IB   GND  GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1
-XMB    VB   IB   GND  GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1
-XMT1   E1   IB   GND  GND  sg13_lv_nmos  w=120u  l=0.13u  ng=24
-XMT2   E2   IB   GND  GND  sg13_lv_nmos  w=280u  l=0.13u  ng=56
+* IB is 160 uA from VCC, raised from 100 uA for -18 dBm out at the slow
+* corner. The buffer draws 14.8 mA at tt.
+XMREF  IB   IB   GND  GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1   $ reference diode
+XMB    VB   IB   GND  GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1   $ 1x, base bias current
+XMT1   E1   IB   GND  GND  sg13_lv_nmos  w=120u  l=0.13u  ng=24  $ 30x, pre-stage tail
+XMT2   E2   IB   GND  GND  sg13_lv_nmos  w=280u  l=0.13u  ng=56  $ 70x, output tail
 
-* base bias about 0.18 V below VCC
+* base bias, 0.26 V below VCC at 160 uA
 XRB    VCC  VB   GND  rppd          w=1u    l=4.4u
-XCB    VB   VCC       cap_cmim      w=20u   l=20u
+XCB    VB   VCC       cap_cmim      w=20u   l=20u                $ 0.6 pF, AC ground for the bases
 
 * ---------------------------------------------------------------------------
 * Input coupling
 * ---------------------------------------------------------------------------
-XCIP   INP  B1P       cap_cmim      w=10u   l=10u
+XCIP   INP  B1P       cap_cmim      w=10u   l=10u                $ 150 fF, small to spare MP/MN
 XCIN   INN  B1N       cap_cmim      w=10u   l=10u
-XRIP   VB   B1P  GND  rppd          w=0.5u  l=9u
+XRIP   VB   B1P  GND  rppd          w=0.5u  l=9u                 $ about 4.7 kohm, light on MP/MN
 XRIN   VB   B1N  GND  rppd          w=0.5u  l=9u
 
 * ---------------------------------------------------------------------------
 * Pre-stage
 * ---------------------------------------------------------------------------
-* Collectors sit about 0.13 V below the bases. The forward Vbc is accepted
-* to keep the gain, because VCC leaves no room for a lower base bias at slow.
-XQ1    C1N  B1P  E1   GND  npn13G2  Nx=3
+* Collectors sit about 0.20 V below the bases at tt with 160 uA of IB. The
+* forward Vbc is accepted to keep the gain, because VCC leaves no room for a
+* lower base bias at slow.
+XQ1    C1N  B1P  E1   GND  npn13G2  Nx=3                       $ Nx=3 against emitter degeneration
 XQ2    C1P  B1N  E1   GND  npn13G2  Nx=3
-XRC1N  VCC  C1N  GND  rppd          w=4u    l=3u
+XRC1N  VCC  C1N  GND  rppd          w=4u    l=3u                 $ 210 ohm, gain against bandwidth
 XRC1P  VCC  C1P  GND  rppd          w=4u    l=3u
 
 * ---------------------------------------------------------------------------
 * Output pair
 * ---------------------------------------------------------------------------
-XCCP   C1P  B2P       cap_cmim      w=20u   l=20u
+XCCP   C1P  B2P       cap_cmim      w=20u   l=20u                $ 0.6 pF, 13 ohm at 20 GHz
 XCCN   C1N  B2N       cap_cmim      w=20u   l=20u
-XRBP   VB   B2P  GND  rppd          w=0.5u  l=4u
+XRBP   VB   B2P  GND  rppd          w=0.5u  l=4u                 $ about 2 kohm, base bias
 XRBN   VB   B2N  GND  rppd          w=0.5u  l=4u
-XQ3    OUTN B2P  E2   GND  npn13G2  Nx=6
+XQ3    OUTN B2P  E2   GND  npn13G2  Nx=6                       $ Nx=6 for the 11 mA tail
 XQ4    OUTP B2N  E2   GND  npn13G2  Nx=6
-XRLN   VCC  OUTN GND  rppd          w=8u    l=1.5u
+XRLN   VCC  OUTN GND  rppd          w=8u    l=1.5u               $ about 55 ohm, swing into the 50 ohm load
 XRLP   VCC  OUTP GND  rppd          w=8u    l=1.5u
 
 .ends buffer

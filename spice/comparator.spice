@@ -8,16 +8,16 @@
 * StrongARM
 * ---------------------------------------------------------------------------
 * Evaluates while CLK is low. Q goes high when INP is above INN.
-XMT    T    CLK  VDD  VDD  sg13_lv_pmos  w=12u   l=0.13u  ng=2
+XMT    T    CLK  VDD  VDD  sg13_lv_pmos  w=12u   l=0.13u  ng=2   $ tail switch, short for speed
 XM1    X    INP  T    VDD  sg13_lv_pmos  w=16u   l=0.5u   ng=4   $ 0.8 mV Vt sigma
 XM2    Y    INN  T    VDD  sg13_lv_pmos  w=16u   l=0.5u   ng=4
-XM3    OA   OB   X    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2
+XM3    OA   OB   X    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2   $ large latch pair, 3.0 mV sigma in all
 XM4    OB   OA   Y    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2
 XM5    OA   OB   GND  GND  sg13_lv_nmos  w=6u    l=0.8u   ng=2   $ long for matching
 XM6    OB   OA   GND  GND  sg13_lv_nmos  w=6u    l=0.8u   ng=2
 
 * reset to ground
-XMRX   X    CLK  GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XMRX   X    CLK  GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ minimum, reset has 5 ns
 XMRY   Y    CLK  GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XMRA   OA   CLK  GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XMRB   OB   CLK  GND  GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
