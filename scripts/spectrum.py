@@ -276,6 +276,23 @@ def top(folder):
     return figures
 
 
+def dc_null(errors, levels):
+    """Quadrature error where the DP-DN DC changes sign, interpolated between codes.
+
+    A level that wanders across zero more than once near the null gives the
+    mean of its crossings.
+    """
+    crossings = []
+    for code in range(len(levels) - 1):
+        low, high = levels[code], levels[code + 1]
+        if low == 0 or low * high < 0:
+            share = low / (low - high)
+            crossings.append(errors[code] + share * (errors[code + 1] - errors[code]))
+    if not crossings:
+        raise WaveformError("the DP-DN DC keeps one sign over every code")
+    return float(np.mean(crossings))
+
+
 def trim(folder):
     """Figures of the trim bench: the quadrature error and DP-DN DC of every code."""
     start, hold, window = needed(printed_values(folder / "run.log"), ["code_from_ns", "code_hold_ns", "window_ns"],
@@ -292,7 +309,8 @@ def trim(folder):
         levels.append(float(np.sum(weights * samples) / np.sum(weights)))
     steps = np.abs(np.diff(errors))
     slope = (levels[24] - levels[8]) / (errors[24] - errors[8])
-    figures = {"span_deg": abs(errors[31] - errors[0]), "step_max_deg": float(steps.max()),
+    figures = {"dc_null_deg": dc_null(errors, levels),
+               "span_deg": abs(errors[31] - errors[0]), "step_max_deg": float(steps.max()),
                "step_min_deg": float(steps.min()), "phase_err_0_deg": errors[0], "phase_err_16_deg": errors[16],
                "phase_err_31_deg": errors[31], "dc_mv_per_deg": abs(slope) * 1e3,
                "dc_sign": float(np.sign(levels[24] - levels[8]))}

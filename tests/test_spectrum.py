@@ -109,7 +109,18 @@ def test_trim_sweep():
     assert figures["phase_err_31_deg"] == pytest.approx(errors[31], abs=0.05)
     assert figures["dc_mv_per_deg"] == pytest.approx(1.2, abs=0.03)
     assert figures["dc_sign"] == -1
+    assert figures["dc_null_deg"] == pytest.approx(0.8, abs=0.05)
     assert figures["err_code_16_deg"] == pytest.approx(errors[16], abs=0.05)
+
+
+@pytest.mark.parametrize("levels, null", [([3.0, 1.0, -1.0, -3.0], 1.5), ([-2.0, -1.0, 3.0, 4.0], 1.25)])
+def test_dc_null_either_slope(levels, null):
+    assert spectrum.dc_null([0.0, 1.0, 2.0, 3.0], levels) == pytest.approx(null)
+
+
+def test_dc_null_needs_a_sign_change():
+    with pytest.raises(spectrum.WaveformError, match="one sign"):
+        spectrum.dc_null([0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 0.5, 0.1])
 
 
 # ---------------------------------------------------------------------------

@@ -86,14 +86,15 @@ write("top_run/top.txt", time, {"ip": 0.3 + i_diff / 2, "in": 0.3 - i_diff / 2, 
 (HERE / "top_run_short/run.log").write_text(f"* {STAMP}\nbefore_from_ns = 1\nbefore_to_ns = 2\n")
 
 # a trim sweep: 32 codes held 0.7 ns, read over their last 0.6 ns; the error
-# rises 0.55 deg a code, less 0.004 deg a code squared, and DP-DN falls 1.2 mV a degree
+# rises 0.55 deg a code, less 0.004 deg a code squared, and DP-DN falls 1.2 mV a
+# degree through zero at +0.8 deg
 hold, window, frequency = 0.7e-9, 0.6e-9, 10.1e9
 time = uneven_time(32 * hold, 4e-12, 5, 0.05)
 code = np.minimum((time // hold).astype(int), 31)
 error = -8.0 + 0.55 * code - 0.004 * code ** 2
 i_diff = tone(time, 0.2, frequency)
 q_diff = 0.26 * np.cos(2 * math.pi * frequency * time + np.radians(90 + error))
-level = -1.2e-3 * error
+level = -1.2e-3 * (error - 0.8)
 (HERE / "trim_run").mkdir(exist_ok=True)
 write("trim_run/trim.txt", time, {"ip": 0.3 + i_diff / 2, "in": 0.3 - i_diff / 2, "qp": 1.0 + q_diff / 2,
                                   "qn": 1.0 - q_diff / 2, "dp": 0.3 + level / 2 + tone(time, 0.01, 2 * frequency),
