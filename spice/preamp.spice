@@ -7,9 +7,11 @@
 * ---------------------------------------------------------------------------
 * Input low-pass
 * ---------------------------------------------------------------------------
-* The stage 1 gates (about 0.8 pF) add to the cmim, so R stays small.
-XRFP   INP  FP   GND  rppd          w=1u    l=1u                 $ 300 ohm
-XRFN   INN  FN   GND  rppd          w=1u    l=1u
+* The series resistors keep the tap near 1 kohm at 20 GHz, so DP and DN
+* carry the doubler output to the modulator. The stage 1 gates (about
+* 0.8 pF) add to the cmim.
+XRFP   INP  FP   GND  rppd          w=1u    l=3.6u               $ 1 kohm
+XRFN   INN  FN   GND  rppd          w=1u    l=3.6u
 XCFP   FP   GND       cap_cmim      w=10u   l=10u                $ 150 fF
 XCFN   FN   GND       cap_cmim      w=10u   l=10u
 
