@@ -210,8 +210,8 @@ def report(figures):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("command", choices=["tones", "suppression", "phase", "top", "trim"])
-    parser.add_argument("file", help="wrdata file, or the run folder for 'top' and 'trim'")
+    parser.add_argument("command", choices=["tones", "suppression", "phase", "top", "trim", "spurs"])
+    parser.add_argument("file", help="wrdata file, or the run folder for 'top', 'trim' and 'spurs'")
     parser.add_argument("--signal", default="outp-outn")
     parser.add_argument("--i", dest="in_phase", default="ip-in")
     parser.add_argument("--q", dest="quadrature", default="qp-qn")
@@ -223,8 +223,8 @@ def main(arguments=None):
     parser.add_argument("--high", type=float, default=22e9, help="highest carrier frequency searched")
     options = parser.parse_args(arguments)
     try:
-        if options.command in ("top", "trim"):
-            report({"top": top, "trim": trim}[options.command](Path(options.file)))
+        if options.command in ("top", "trim", "spurs"):
+            report({"top": top, "trim": trim, "spurs": spurs}[options.command](Path(options.file)))
             return 0
         if options.start is None or options.stop is None:
             raise WaveformError("--start and --stop are needed")
@@ -291,6 +291,19 @@ def dc_null(errors, levels):
     if not crossings:
         raise WaveformError("the DP-DN DC keeps one sign over every code")
     return float(np.mean(crossings))
+
+
+def spurs(folder):
+    """Figures of the spurs bench: carrier and spurs with the baseband static, then suppression."""
+    carrier_start, carrier_stop, baseband_start, baseband_stop, baseband = needed(
+        printed_values(folder / "run.log"), ["carrier_from_ns", "carrier_to_ns", "bb_from_ns", "bb_to_ns", "bb_hz"],
+        folder / "run.log")
+    columns = read_waveforms(folder / "spurs.txt")
+    time, output = columns["time"], signal(columns, "outp-outn")
+    figures = carrier_tones(time, output, carrier_start * 1e-9, carrier_stop * 1e-9, 18e9, 22e9)
+    figures |= suppression(time, output, baseband_start * 1e-9, baseband_stop * 1e-9,
+                           figures["carrier_ghz"] * 1e9, baseband)
+    return figures
 
 
 def trim(folder):

@@ -93,6 +93,20 @@ def test_top_run():
     assert figures["gain_dp_load"] == pytest.approx(0.08 / 0.032, abs=0.05)
 
 
+def test_spurs_run():
+    code, figures, _ = run("spurs", CASES / "spurs_run")
+    assert code == 0
+    assert figures["carrier_ghz"] == pytest.approx(19.9, abs=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(dbm_of(0.06), abs=0.3)
+    assert figures["feed10_dbc"] == pytest.approx(28.0, abs=0.3)
+    assert figures["spur30_dbc"] == pytest.approx(33.0, abs=0.3)
+    assert figures["suppression_db"] == pytest.approx(22.0, abs=0.4)
+
+
+def dbm_of(peak):
+    return 10 * spectrum.math.log10(peak ** 2 / 100 / 1e-3)
+
+
 # ---------------------------------------------------------------------------
 # Trim sweep
 # ---------------------------------------------------------------------------
@@ -136,11 +150,13 @@ def test_dc_null_needs_a_sign_change():
     (("top", CASES / "top_run_short"), "prints no"),
     (("top", CASES / "absent"), "prints no"),
     (("trim", CASES / "top_run"), "prints no"),
+    (("spurs", CASES / "top_run"), "no such waveform file"),
+    (("spurs", CASES / "trim_run"), "prints no"),
 ])
 def test_broken_input_fails(arguments, words):
-    if "--start" not in arguments and arguments[0] not in ("top", "trim"):
+    if "--start" not in arguments and arguments[0] not in ("top", "trim", "spurs"):
         arguments = (*arguments, "--start", "0")
-    if "--stop" not in arguments and arguments[0] not in ("top", "trim"):
+    if "--stop" not in arguments and arguments[0] not in ("top", "trim", "spurs"):
         arguments = (*arguments, "--stop", "1e-9")
     code, figures, error = run(*arguments)
     assert code == 1

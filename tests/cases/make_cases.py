@@ -79,6 +79,19 @@ write("top_run/top.txt", time, {"ip": 0.3 + i_diff / 2, "in": 0.3 - i_diff / 2, 
                                               ("carrier_to_ns", 4), ("bb_from_ns", 4), ("bb_to_ns", 12),
                                               ("bb_hz", 5e8))))
 
+# a spurs run: carrier alone 0 to 2 ns, 10 GHz 28 dB and 30 GHz 33 dB down, then a
+# 500 MHz BPSK from 2 to 10 ns with the residual carrier 22 dB under the sidebands
+time = uneven_time(10e-9, 3e-12, 6)
+symbol = np.where((time < 2e-9) | (np.floor((time - 2e-9) * 1e9) % 2 == 0), 1.0, -1.0)
+residual = np.where(time < 2e-9, 0.0, 0.06 * (2 / math.pi) * 10 ** (-22 / 20))
+output = (0.06 * symbol + residual) * np.cos(2 * math.pi * 19.9e9 * time) \
+    + tone(time, 0.06 * 10 ** (-28 / 20), 9.95e9, 25) + tone(time, 0.06 * 10 ** (-33 / 20), 29.85e9, -60)
+(HERE / "spurs_run").mkdir(exist_ok=True)
+write("spurs_run/spurs.txt", time, {"outp": 1.1 + output / 2, "outn": 1.1 - output / 2}, 5)
+(HERE / "spurs_run/run.log").write_text(f"* {STAMP}\n" + "".join(
+    f"{name} = {value}\n" for name, value in (("carrier_from_ns", 0), ("carrier_to_ns", 2), ("bb_from_ns", 2),
+                                              ("bb_to_ns", 10), ("bb_hz", 5e8))))
+
 # broken files, each of which must be refused
 (HERE / "garbled.txt").write_text(f"* {STAMP}\ntime out\n0.0 0.1\n1e-12 0.2\n2e-12 0.3 0.4\n3e-12 nan?\n")
 (HERE / "no_header.txt").write_text(f"* {STAMP}\n0.0 0.1\n1e-12 0.2\n2e-12 0.3\n")
