@@ -15,7 +15,7 @@ SEEDS   ?= 20
 CORNERS ?= tt,slow,fast
 BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
 
-.PHONY: all rtl typ corners mc tune test unit deps signoff core cal sta clean
+.PHONY: all rtl typ corners mc tune crossings test unit deps signoff core cal sta clean
 
 all: rtl
 
@@ -57,6 +57,14 @@ mc: rtl
 
 tune: rtl
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --out build/tune
+
+# Each block's shortest bench at the crossings of the corners, outside CI
+CROSSINGS ?= slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs
+
+crossings: rtl
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/crossings/crossings.toml startup trim carrier sense tune --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
