@@ -12,15 +12,4 @@ XDOUBLER   IP IN QP QN   DP DN GND quad w=10u l=0.13u ng=4   $ Ron about 190 ohm
 * modulator
 XMODULATOR DP DN BBP BBN MP MN GND quad w=20u l=0.13u ng=4   $ Ron into the buffer input, 20u gave 1.2 dB more than 12u at slow
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-CWIP  IP  GND 3f
-CWIN  IN  GND 3f
-CWQP  QP  GND 3f
-CWQN  QN  GND 3f
-CWDP  DP  GND 8f
-CWDN  DN  GND 8f
-CWMP  MP  GND 8f
-CWMN  MN  GND 8f
 .ends core
