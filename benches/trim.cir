@@ -4,6 +4,7 @@ Hogdub trim sweep: I-Q phase of all 32 codes, VCO driven
 * ---------------------------------------------------------------------------
 
 .include ../spice/hogdub.spice
+.include blocks.inc
 .include fixture.inc
 .include chain.inc
 

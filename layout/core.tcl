@@ -42,7 +42,6 @@ set track      0.9      ;# trunk pitch
 set via_small  0.3      ;# Via1 to Via4 pad
 set via_top    0.62     ;# TopVia1 pad
 set tm_min     1.64     ;# TopMetal1 width and space
-set tm_over    0.32     ;# TopMetal1 past a TopVia1 pad
 set m5_space   0.6      ;# Metal5 space to a plate
 set mim_ring   0.6      ;# Metal5 around a MIM, drawn by the generator
 set plate_tab  1.2      ;# Metal5 tab above each unit for its vias
@@ -74,16 +73,18 @@ proc square {layer x y s} {
         [expr {$x + $s / 2.0}] [expr {$y + $s / 2.0}]
 }
 
-# Via stack between metal levels lo and hi (6 is TopMetal1)
+# Via stack between metal levels lo and hi (6 is TopMetal1). Levels in
+# between get a pad of the minimum metal area.
 proc stack {lo hi x y} {
-    global via_small via_top tm_over
+    global via_small via_top tm_min
     for {set k $lo} {$k < $hi} {incr k} {
         if {$k == 5} {
             square via5 $x $y $via_top
-            square metal6 $x $y [expr {$via_top + 2 * $tm_over}]
+            square metal6 $x $y $tm_min
         } else {
             square via$k $x $y $via_small
         }
+        if {$k > $lo && $k < 5} { square metal$k $x $y 0.4 }
     }
 }
 
@@ -336,8 +337,14 @@ lassign [quad XDOUBLER $y_doubler {VI IP VIB IN VC QP VCB QN VO DP VOB DN}] \
 array set trunk $trunks_dbl
 set half_quad [expr {max($half_mod, $half_dbl)}]
 
-# quad ground trunk and the dummies' risers
-set y_ground [expr {$trunk(MN) - $track}]
+# quad ground trunk with substrate taps, and the dummies' risers
+set y_ground [expr {$trunk(MN) - $track - 0.2}]
+rect psd -$half_quad [expr {$y_ground - 0.3}] $half_quad [expr {$y_ground + 0.3}]
+rect psc [expr {-$half_quad + 0.1}] [expr {$y_ground - 0.1}] [expr {$half_quad - 0.1}] [expr {$y_ground + 0.1}]
+rect metal1 -$half_quad [expr {$y_ground - 0.2}] $half_quad [expr {$y_ground + 0.2}]
+for {set x [expr {-$half_quad + 0.5}]} {$x < $half_quad} {set x [expr {$x + 4.0}]} {
+    stack 1 3 $x $y_ground
+}
 foreach d [concat $dummies_mod $dummies_dbl] {
     lassign $d x y
     vwire metal4 $x $y_ground $y 0.26
@@ -350,8 +357,8 @@ foreach d [concat $dummies_mod $dummies_dbl] {
 # ---------------------------------------------------------------------------
 # One TopMetal1 bar for each bank, over the doubler's source trunks.
 
-set bar_bottom [expr {$trunk(IN) - 0.8}]
-set bar_top    [expr {$trunk(IP) + 0.8}]
+set bar_bottom [expr {$trunk(IN) - 0.9}]
+set bar_top    [expr {$trunk(IP) + 0.9}]
 set y_row0     [expr {$bar_top + $tm_min + $contact / 2.0 + 0.2}]
 set x_stack    [expr {$half_quad + 1.2}]
 foreach s {-1 1} net {IP IN} {
@@ -450,7 +457,7 @@ foreach c [list 0 [expr {$columns - 1}]] {
     rect metal5 [expr {$x - $plate_w / 2.0}] [expr {[row_y 0] - $plate_h / 2.0}] \
         [expr {$x + $plate_w / 2.0}] $y_ring_top
     vwire metal6 $x [expr {[row_y 0] - $contact / 2.0}] \
-        [expr {[row_y [expr {$rows - 1}]] + $tab_y + $via_top / 2.0 + $tm_over}] $strap_w
+        [expr {[row_y [expr {$rows - 1}]] + $tab_y + $tm_min / 2.0}] $strap_w
 }
 set y_top_row [row_y [expr {$rows - 1}]]
 for {set c 1} {$c < $columns - 1} {incr c} {
@@ -458,7 +465,7 @@ for {set c 1} {$c < $columns - 1} {incr c} {
     put $unit_cell $x $y_top_row
     stack 5 6 $x [expr {$y_top_row + $tab_y}]
     vwire metal6 $x [expr {$y_top_row - $contact / 2.0}] \
-        [expr {$y_top_row + $tab_y + $via_top / 2.0 + $tm_over}] $strap_w
+        [expr {$y_top_row + $tab_y + $tm_min / 2.0}] $strap_w
 }
 rect metal5 -$x_ring [expr {$y_top_row - $plate_h / 2.0}] $x_ring $y_ring_top
 
@@ -573,8 +580,8 @@ set y_bar [expr {[dict get $p dbot] + 0.45}]
 stack 2 4 $x_drain $y_bar
 vwire metal4 $x_drain $y_vq $y_bar 0.26
 stack 3 4 $x_drain $y_vq
-stack 2 4 $x_source $y_bar
-vwire metal4 $x_source $y_vi $y_bar 0.26
+stack 2 4 $x_source [expr {$y_bar + 0.7}]
+vwire metal4 $x_source $y_vi [expr {$y_bar + 0.7}] 0.26
 stack 3 4 $x_source $y_vi
 set xg [expr {($x_drain + $x_source) / 2.0}]
 vwire metal2 $xg $y_vq [dict get $p gate] 0.2
