@@ -15,7 +15,7 @@ SEEDS   ?= 20
 CORNERS ?= tt,slow,fast
 BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
 
-.PHONY: all rtl typ corners mc tune test unit deps signoff core cal sta clean
+.PHONY: all rtl typ corners mc tune test unit deps signoff layout core cal sta clean
 
 all: rtl
 
@@ -74,7 +74,7 @@ deps:
 	@$(TEST_PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
 	    apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest >/dev/null; }
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -83,10 +83,31 @@ signoff: rtl
 	exit $$status
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGIC     ?= magic
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KL ?= $(PYTHON_EXE)
+
+layout: build/layout/core.gds
+
+# Magic writes rppd without EXTBlock, so the step after it adds that layer.
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(@D); rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 \
+	    || { tail -20 build/layout/core.log; exit 1; }
+	@grep -q '^core: ' build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
+	$(PYTHON_KL) layout/extblock.py $@
+
+core: layout
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
+
+# ---------------------------------------------------------------------------
 # Not built yet
 # ---------------------------------------------------------------------------
 
-core cal sta:
+cal sta:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

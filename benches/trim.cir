@@ -27,6 +27,14 @@ vclk     clk_in 0 pwl(0 0 1n {vdd})
 .csparam window = {window}
 .csparam vcc    = {vcc}
 
+* Threshold probe: one doubler device, apart from the chain, biased at the
+* doubler's operating point. An extracted core renumbers its devices, so
+* the doubler's own device can't be probed by name.
+vvth_d   vth_d 0 0
+vvth_g   vth_g 0 0
+vvth_s   vth_s 0 0
+xvth     vth_d vth_g vth_s 0 sg13_lv_nmos w=10u l=0.13u ng=4
+
 .control
 set num_threads=1
 save v(xchain.xcore.ip) v(xchain.xcore.in) v(xchain.xcore.qp) v(xchain.xcore.qn)
@@ -34,7 +42,14 @@ save v(xchain.xcore.ip) v(xchain.xcore.in) v(xchain.xcore.qp) v(xchain.xcore.qn)
 
 * doubler threshold at the operating point
 op
-let vth = @n.xchain.xcore.xdoubler.xm1.nsg13_lv_nmos[vth]
+let vg_op = v(xchain.xcore.qp)
+let vd_op = v(xchain.dp)
+let vs_op = v(xchain.xcore.ip)
+alter vvth_g dc = $&vg_op
+alter vvth_d dc = $&vd_op
+alter vvth_s dc = $&vs_op
+op
+let vth = @n.xvth.nsg13_lv_nmos[vth]
 set vth_op = $&vth
 
 let tstop = start + 32*hold

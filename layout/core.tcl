@@ -46,6 +46,7 @@ set m5_space   0.6      ;# Metal5 space to a plate
 set mim_ring   0.6      ;# Metal5 around a MIM, drawn by the generator
 set plate_tab  1.2      ;# Metal5 tab above each unit for its vias
 set piece_gap  0.8      ;# space between MOS pieces in a row
+set axis_gap   2.0      ;# extra space between the banks, against coupling
 set block_gap  2.0      ;# space between blocks
 
 # ---------------------------------------------------------------------------
@@ -374,15 +375,20 @@ foreach s {-1 1} net {IP IN} {
 # of eight rows, 31 units and one spare that is shorted onto its top plate
 # strap, as is the ring row below the banks, which the straps cross.
 # Bank columns are counted from the axis; bit 4 takes columns 0 and 2, bit 3
-# column 1, and column 3 holds bits 2, 1, 0 and the spare from the top.
+# column 1, and column 3 holds bits 0, 1, 2 and the spare from the top, so
+# the small bits' lines pass under no other bit's plates.
 
 set columns 10
 set rows    10
-proc col_x {c} { global pitch_x columns; return [expr {($c - ($columns - 1) / 2.0) * $pitch_x}] }
+proc col_x {c} {
+    global pitch_x columns axis_gap
+    set side [expr {2 * $c < $columns ? -1 : 1}]
+    return [expr {($c - ($columns - 1) / 2.0) * $pitch_x + $side * $axis_gap / 2.0}]
+}
 proc row_y {r} { global pitch_y y_row0;   return [expr {$y_row0 + $r * $pitch_y}] }
 
 set fill_order {0 2 1 3}
-set groups {4 16 3 8 2 4 1 2 0 1 spare 1}
+set groups {4 16 3 8 0 1 1 2 2 4 spare 1}
 set slots {}
 foreach k $fill_order {
     for {set r [expr {$rows - 2}]} {$r >= 1} {incr r -1} { lappend slots [list $k $r] }
@@ -472,11 +478,14 @@ rect metal5 -$x_ring [expr {$y_top_row - $plate_h / 2.0}] $x_ring $y_ring_top
 # ---------------------------------------------------------------------------
 # Switches
 # ---------------------------------------------------------------------------
-# One row for each bank, largest switch next to the axis. Bit lines jog on
-# Metal3 tracks to a drain riser; gates drop on Metal2 to the trim trunks;
-# sources run up on Metal1 to the ground bus, which carries the taps.
+# One row for each bank, bit 4 next to the axis and the small bits beside
+# it. The capacitor side is on the inner diffusions, which are fewer than
+# the outer ones. Bit lines jog on Metal3 tracks to a drain riser, gates
+# drop on Metal2 to the trim trunks and sources run up on Metal1 to the
+# ground bus, which carries the taps.
 
 set bit_order {4 3 2 1 0}
+set switch_order {4 0 1 2 3}
 set y_jog0  [expr {$y_ring_top + 1.0}]
 set y_trim0 [expr {$y_jog0 + [llength $bit_order] * $track + 0.6}]
 foreach bit $bit_order {
@@ -489,7 +498,7 @@ set y_switch [expr {$y_trim(0) + 0.8 + $switch_h / 2.0}]
 
 foreach s {-1 1} bank {P N} {
     set x [expr {$s * 0.8}]
-    foreach bit $bit_order {
+    foreach bit $switch_order {
         set name XS$bit
         lassign [cell_size $switch($name)] sw sh
         set xc [expr {$x + $s * $sw / 2.0}]
@@ -497,11 +506,11 @@ foreach s {-1 1} bank {P N} {
         set p [piece $switch($name) $xc $y_switch [finger $name] [dict get $size($name) ng]]
         set strips [dict get $p strips]
         set y_d [expr {[dict get $p dbot] + 0.45}]
-        piece_bar $p 0 $y_d
+        piece_bar $p 1 $y_d
 
         # drain riser on the strip farthest from other bits' lines
         set best -1
-        for {set i 0} {$i < [llength $strips]} {incr i 2} {
+        for {set i 1} {$i < [llength $strips]} {incr i 2} {
             set xs [lindex $strips $i]
             set clear 1e9
             foreach key [array names line_x $bank,*] {
@@ -534,7 +543,7 @@ foreach s {-1 1} bank {P N} {
 
         # sources to the ground bus
         set y_bus [expr {[dict get $p dtop] + 0.5}]
-        for {set i 1} {$i < [llength $strips]} {incr i 2} {
+        for {set i 0} {$i < [llength $strips]} {incr i 2} {
             vwire metal1 [lindex $strips $i] [expr {[dict get $p dtop] - 0.3}] \
                 [expr {$y_bus + 0.4}] 0.26
         }
