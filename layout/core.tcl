@@ -146,9 +146,9 @@ proc res_cell {name} {
 }
 
 # MOS piece of nf fingers with gate contacts below the diffusion only
-proc mos_cell {w l nf} {
+proc mos_cell {w l nf {outer_via 100}} {
     return [device sg13_lv_nmos [list w $w l $l nf $nf guard 0 \
-        conn_gates 1 topc 0 botc 1]]
+        conn_gates 1 topc 0 botc 1 viadrn $outer_via]]
 }
 
 # Piece geometry: strip centres from the left (even strips are the outer
@@ -214,9 +214,11 @@ proc finger {name} {
     global size
     return [ongrid [expr {double([dict get $size($name) w]) / [dict get $size($name) ng]}]]
 }
+# The switches' outer (ground) strips stay on Metal1, which keeps Metal2
+# off the sides of the capacitor-side strips.
 foreach name {XS0 XS1 XS2 XS3 XS4} {
     set switch($name) [mos_cell [finger $name] [dict get $size($name) l] \
-        [dict get $size($name) ng]]
+        [dict get $size($name) ng] 0]
 }
 foreach name {XDOUBLER XMODULATOR} {
     set pieces($name) [mos_cell [finger $name] [dict get $size($name) l] \
