@@ -7,6 +7,7 @@
 # ---------------------------------------------------------------------------
 # Schematic instance names, sizes in um. The N half takes the sizes of the
 # P half. MOS entries hold total width and finger count as in the schematic.
+# LVS holds these to the schematic, so a size changed there is copied here.
 
 array set size {
     XCAP        {w 26   l 26}
@@ -240,7 +241,8 @@ set quad_order {dummy 1 2 3 4 4 3 2 1 dummy}
 set quad_pins  {1 {VO VC VI} 2 {VO VCB VIB} 3 {VOB VCB VI} 4 {VOB VC VIB}}
 
 # Draws the quad whose upper source trunk is at y_source; nets maps the quad
-# ports to core nets. Returns the y of each trunk and the quad's half width.
+# ports to core nets. Returns the trunk heights, the half width and the
+# points where the dummies drop to ground.
 proc quad {name y_source nets} {
     global size pieces quad_order quad_pins piece_gap track wire via_small
     set cell $pieces($name)
