@@ -15,7 +15,7 @@ SEEDS   ?= 20
 CORNERS ?= tt,slow,fast
 BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
 
-.PHONY: all rtl typ corners mc tune crossings test unit deps signoff layout core cal sta clean
+.PHONY: all rtl typ corners mc tune crossings test unit deps signoff layout extract core cal sta clean
 
 all: rtl
 
@@ -82,7 +82,7 @@ deps:
 	@$(TEST_PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
 	    apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest >/dev/null; }
 
-signoff: rtl layout
+signoff: rtl layout extract
 	@status=0; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -108,7 +108,15 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@grep -q '^core: ' build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
 	$(PYTHON_KL) layout/extblock.py $@
 
-core: layout
+# Magic extracts each finger and dummy as a device, which more than doubles
+# the run time of every bench, so parallel fingers are merged for simulation.
+extract: build/layout/core.spice
+
+build/layout/core.spice: build/layout/core.gds layout/merge.py $(wildcard spice/*.spice)
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+
+core: layout extract
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
 # ---------------------------------------------------------------------------
