@@ -29,7 +29,7 @@ vclk     clk_in 0 pwl(0 0 1n {vdd})
 .control
 set num_threads=1
 save v(xchain.xcore.ip) v(xchain.xcore.in) v(xchain.xcore.qp) v(xchain.xcore.qn)
-+ v(xchain.dp) v(xchain.dn) v(ib_spl)
++ v(xchain.xcore.ipd) v(xchain.xcore.ind) v(xchain.dp) v(xchain.dn) v(ib_spl)
 
 * doubler threshold at the operating point
 op
@@ -62,14 +62,16 @@ echo "vcc_minus_vq_v = $&vcc_minus_vq_v"
 * smallest Vgs - Vt of the four doubler devices, source taken as the lower terminal
 let ip = v(xchain.xcore.ip)
 let in = v(xchain.xcore.in)
+let ipd = v(xchain.xcore.ipd)
+let ind = v(xchain.xcore.ind)
 let qp = v(xchain.xcore.qp)
 let qn = v(xchain.xcore.qn)
 let dp = v(xchain.dp)
 let dn = v(xchain.dn)
-let vgs1 = qp - (ip + dp - abs(ip - dp))/2
-let vgs2 = qn - (in + dp - abs(in - dp))/2
-let vgs3 = qn - (ip + dn - abs(ip - dn))/2
-let vgs4 = qp - (in + dn - abs(in - dn))/2
+let vgs1 = qp - (ipd + dp - abs(ipd - dp))/2
+let vgs2 = qn - (ind + dp - abs(ind - dp))/2
+let vgs3 = qn - (ipd + dn - abs(ipd - dn))/2
+let vgs4 = qp - (ind + dn - abs(ind - dn))/2
 meas tran g1 min vgs1 from=$&ws to=$&we
 meas tran g2 min vgs2 from=$&ws to=$&we
 meas tran g3 min vgs3 from=$&ws to=$&we

@@ -17,8 +17,8 @@ XRBN  AN  VI  GND rppd w=1u l=3.6u
 * ---------------------------------------------------------------------------
 * The doubler loads each I node with about Ron/2 to DP/DN, so the fixed
 * capacitor is sized on the loaded node to put code 10000 on quadrature.
-XRIP  AP  IP  GND rppd w=4u l=1.3u      $ 100 ohm
-XRIN  AN  IN  GND rppd w=4u l=1.3u
+XRIP  AP  IP  GND rppd w=6.5u l=1.3u    $ 63 ohm, low enough to flatten the trim steps
+XRIN  AN  IN  GND rppd w=6.5u l=1.3u
 XCIP  IP  GND cap_cmim w=9.3u l=9.3u    $ 131 fF
 XCIN  IN  GND cap_cmim w=9.3u l=9.3u
 XBP   IP  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
@@ -27,17 +27,17 @@ XBN   IN  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
 * ---------------------------------------------------------------------------
 * Q side, CR high-pass
 * ---------------------------------------------------------------------------
-XCQP  AP  QP  cap_cmim w=6.6u l=6.6u    $ 66 fF, Q leads the input by about 53 deg
-XCQN  AN  QN  cap_cmim w=6.6u l=6.6u
-XRQP  QP  VQ  GND rppd w=4u l=2.1u      $ 150 ohm
-XRQN  QN  VQ  GND rppd w=4u l=2.1u
+XCQP  AP  QP  cap_cmim w=8.9u l=8.9u    $ 120 fF, large against the gates for Q swing
+XCQN  AN  QN  cap_cmim w=8.9u l=8.9u
+XRQP  QP  VQ  GND rppd w=6.3u l=2.1u    $ 98 ohm, keeps the Q lead with the larger capacitor
+XRQN  QN  VQ  GND rppd w=6.3u l=2.1u
 
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
 * The bias current enters VQ from VCC, because VI + Vgs does not fit under
 * VDD at the slow corner.
-XMR   VQ  VQ  VI  GND sg13_lv_nmos w=2.5u l=0.13u ng=1   $ one doubler finger
+XMR   VQ  VQ  VI  GND sg13_lv_nmos w=5u   l=0.13u ng=2   $ two doubler fingers, Vov near 0.23 V
 XRVI  VI  GND GND rppd w=1u l=7.5u      $ 2 kohm, VI = 0.30 V at 150 uA
 XCVI  VI  GND cap_cmim w=20u l=20u      $ 0.6 pF
 XCVQ  VQ  GND cap_cmim w=20u l=20u

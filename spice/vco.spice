@@ -44,7 +44,7 @@ XRBN     vbase     basen  GND             rppd         w=0.5u  l=9u
 * ---------------------------------------------------------------------------
 
 * fixed part, sets the tuning centre
-XCFIX    TP        TN                     cap_cmim     w=11.1u l=11.1u
+XCFIX    TP        TN                     cap_cmim     w=10.86u l=10.86u
 
 * inversion-mode NMOS varactors, AC-coupled
 XCVP     TP        varp                   cap_cmim     w=22.6u l=22.6u
