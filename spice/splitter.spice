@@ -17,8 +17,8 @@ XRBN  AN  VI  GND rppd w=1u l=3.6u
 * ---------------------------------------------------------------------------
 * The doubler loads each I node with about Ron/2 to DP/DN, so the fixed
 * capacitor is sized on the loaded node to put code 10000 on quadrature.
-XRIP  AP  IP  GND rppd w=6.5u l=1.3u    $ 63 ohm, low enough to flatten the trim steps
-XRIN  AN  IN  GND rppd w=6.5u l=1.3u
+XRIP  AP  IP  GND rppd w=7u   l=1.3u    $ 58 ohm, low enough to flatten the trim steps
+XRIN  AN  IN  GND rppd w=7u   l=1.3u
 XCIP  IP  GND cap_cmim w=9.3u l=9.3u    $ 131 fF
 XCIN  IN  GND cap_cmim w=9.3u l=9.3u
 XBP   IP  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
@@ -27,10 +27,10 @@ XBN   IN  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
 * ---------------------------------------------------------------------------
 * Q side, CR high-pass
 * ---------------------------------------------------------------------------
-XCQP  AP  QP  cap_cmim w=8.9u l=8.9u    $ 120 fF, large against the gates for Q swing
-XCQN  AN  QN  cap_cmim w=8.9u l=8.9u
-XRQP  QP  VQ  GND rppd w=6.3u l=2.1u    $ 98 ohm, keeps the Q lead with the larger capacitor
-XRQN  QN  VQ  GND rppd w=6.3u l=2.1u
+XCQP  AP  QP  cap_cmim w=7.5u l=7.5u    $ 85 fF, more Q swing within the follower's current
+XCQN  AN  QN  cap_cmim w=7.5u l=7.5u
+XRQP  QP  VQ  GND rppd w=5u   l=2.1u    $ 123 ohm, keeps the Q lead with the larger capacitor
+XRQN  QN  VQ  GND rppd w=5u   l=2.1u
 
 * ---------------------------------------------------------------------------
 * Bias
