@@ -35,6 +35,11 @@ meas tran tfirst when vd=0 rise=1 from=17n
 meas tran tlast when vd=0 rise=11 from=17n
 let f_vco_ghz = 10 / (tlast - tfirst) / 1e9
 
+* follower output swing, each side
+let vfo = (v(xchain.op) - v(xchain.on))/2
+meas tran vfo_max max vfo from=17n to=20n
+let follower_vpk_v = vfo_max
+
 * sink headroom
 meas tran vop_min min v(xchain.op) from=17n to=20n
 meas tran von_min min v(xchain.on) from=17n to=20n
@@ -77,6 +82,7 @@ let follower_imin_ratio = min(icp_min / icp_avg, icn_min / icn_avg)
 
 echo "startup_ns = $&startup_ns"
 echo "tank_vpk_v = $&tank_vpk_v"
+echo "follower_vpk_v = $&follower_vpk_v"
 echo "f_vco_ghz = $&f_vco_ghz"
 echo "sink_vds_min_v = $&sink_vds_min_v"
 echo "vbc_core_max_v = $&vbc_core_max_v"

@@ -12,7 +12,7 @@ XSPLITTER GND INP INN IP IN QP QN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB splitter
 * capacitance gives the I drive the same lag, and scales with it over corners.
 XRSIP      IP IPD GND rppd w=14u l=0.4u                      $ 12 ohm, sets the null on quadrature
 XRSIN      IN IND GND rppd w=14u l=0.4u
-XDOUBLER   IPD IND QP QN DP DN GND quad w=10u l=0.13u ng=4   $ Ron about 250 ohm at Vov 0.23 V
+XDOUBLER   IPD IND QP QN DP DN GND quad w=10u l=0.13u ng=4   $ Ron about 200 ohm at Vov 0.28 V
 
 * modulator
 XMODULATOR DP DN BBP BBN MP MN GND quad w=20u l=0.13u ng=4   $ Ron into the buffer input, 20u gave 1.2 dB more than 12u at slow

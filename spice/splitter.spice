@@ -16,7 +16,8 @@ XRBN  AN  VI  GND rppd w=1u l=3.6u
 * I side, RC low-pass
 * ---------------------------------------------------------------------------
 * The doubler loads each I node with about Ron/2 to DP/DN, so the fixed
-* capacitor is sized on the loaded node to put code 10000 on quadrature.
+* capacitor is sized on the loaded node to keep quadrature inside the
+* trim range at every corner.
 XRIP  AP  IP  GND rppd w=7u   l=1.3u    $ 58 ohm, low enough to flatten the trim steps
 XRIN  AN  IN  GND rppd w=7u   l=1.3u
 XCIP  IP  GND cap_cmim w=9.3u l=9.3u    $ 131 fF
@@ -37,7 +38,7 @@ XRQN  QN  VQ  GND rppd w=5u   l=2.1u
 * ---------------------------------------------------------------------------
 * The bias current enters VQ from VCC, because VI + Vgs does not fit under
 * VDD at the slow corner.
-XMR   VQ  VQ  VI  GND sg13_lv_nmos w=5u   l=0.13u ng=2   $ two doubler fingers, Vov near 0.23 V
+XMR   VQ  VQ  VI  GND sg13_lv_nmos w=5u   l=0.13u ng=2   $ two doubler fingers, Vov near 0.28 V at tt
 XRVI  VI  GND GND rppd w=1u l=7.5u      $ 2 kohm, VI = 0.30 V at 150 uA
 XCVI  VI  GND cap_cmim w=20u l=20u      $ 0.6 pF
 XCVQ  VQ  GND cap_cmim w=20u l=20u

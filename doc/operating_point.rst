@@ -1,0 +1,290 @@
+.. ---------------------------------------------------------------------------
+.. operating_point.rst    Doubler operating point and DC null
+.. ---------------------------------------------------------------------------
+
+=================================
+Hogdub doubler operating point
+=================================
+
+The doubler is a quad of four sg13_lv NMOS devices (10/0.13 um, four
+fingers each) in triode. The I phases drive the sources through 12 ohm
+series resistors, and the Q phases drive the gates around VQ, which an
+NMOS replica of two doubler fingers sets one Vgs above VI = 0.30 V. With a
+source swing a, a gate swing c and an overdrive Vov, each output carries a
+20 GHz current near k·a·c, into its own channel conductance of about
+2·k·Vov in parallel with the modulator, the buffer input and the sense tap.
+Every figure below comes from the schematics with estimated wire loads.
+
+1. Operating point
+==================
+
+The following table gives the operating point at code 10000. The tank and
+follower amplitudes come from the startup bench (``signoff sim signoff/hogdub.toml startup``), the
+swings, overdrive, null and DP/DN amplitude from the trim bench (``trim``), and the gain
+to the load from the top bench with a 500 MHz baseband (``top --at
+bb=5e8``), each at ``--corner tt``, ``slow`` and ``fast``, and at the slow-hot
+crossing with ``--corner slow --at temp=85``. Amplitudes are peak values, differential for the
+tank and DP/DN and for each side elsewhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow-hot
+   * - Tank, differential (V)
+     - 0.566
+     - 0.507
+     - 0.624
+     - 0.494
+   * - Follower output, each side (V)
+     - 0.284
+     - 0.255
+     - 0.313
+     - 0.245
+   * - I swing a (V)
+     - 0.137
+     - 0.116
+     - 0.161
+     - not run
+   * - Q swing c (V)
+     - 0.117
+     - 0.123
+     - 0.110
+     - not run
+   * - Splitter loss, a and c over the follower output
+     - 0.48, 0.41
+     - 0.45, 0.48
+     - 0.51, 0.35
+     - not run
+   * - Smallest Vgs - Vt over a cycle (V)
+     - 0.098
+     - 0.100
+     - 0.109
+     - not run
+   * - Resting overdrive Vov, estimate (V)
+     - 0.28
+     - 0.27
+     - 0.30
+     - not run
+   * - DC null (deg)
+     - -0.16
+     - +0.05
+     - -0.09
+     - not run
+   * - Mismatch term, one sigma (deg)
+     - 0.41
+     - 0.34
+     - 0.47
+     - not run
+   * - DP/DN at 20 GHz, trim bench (mV)
+     - 26.9
+     - 28.8
+     - 25.6
+     - not run
+   * - DP/DN at 20 GHz, top bench (mV)
+     - 25.3
+     - 26.5
+     - not run
+     - 21.2
+   * - Gain from DP/DN to the load
+     - 3.32
+     - 2.16
+     - not run
+     - 1.68
+
+The splitter loss is the swing at the splitter output over the follower
+output. The resting overdrive is estimated as the smallest Vgs - Vt over a
+cycle plus the root sum of squares of a and c, because the gate and source
+minima fall a quarter period apart. The mismatch term a·σVt/(2·c·Vov) uses
+σVt = 3.4 mV, the kit's 3.9 mV·um over the square root of the device area.
+The gate swing stays below the overdrive at every corner, so the quad is
+not switched and the null holds at fast as well.
+
+2. Raising the doubler output
+=============================
+
+The doubler output is bounded by a·c/(2·Vov) on each side when the outside
+load vanishes. The first circuit reached about 60 % of that bound, with
+a near 0.09 V and c near 0.12 V on 0.29 V of overdrive. The swings were
+the cheapest lever, because the splitter lost about two thirds of the
+follower amplitude into the quad. The I resistor was lowered from 100 to
+58 ohm, the Q coupling capacitor raised from 66 to 85 fF with the Q
+resistor lowered from 150 to 123 ohm, and the replica widened to two
+fingers, which lowers Vov by about 0.04 V and the quad's load on the I
+nodes with it. A wider doubler (14 and 16 um) gave 5 to 20 % more output
+in scratch runs at tt, but moved code 10000 by 4 to 10 deg and raised the
+Q gate load, so it was not taken. The output stage current was left
+unchanged, because the power at tt is close to its 42 mW target.
+
+The following table compares the first circuit with this one at the top
+bench (``top --at bb=5e8``). The first circuit's
+figures are those of section 1 of the README, taken with a 300 ohm sense tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - slow-hot
+   * - Output into 50 ohm (dBm)
+     - -11.52
+     - -14.84
+     - -18.95
+   * - Output of the first circuit (dBm)
+     - -13.2
+     - -17.5
+     - -21.36
+   * - Supply power (mW)
+     - 41.83
+     - 36.54
+     - 36.69
+   * - Quadrature error after calibration (deg)
+     - 0.20
+     - 0.17
+     - 0.15
+   * - Trim code chosen
+     - 22
+     - 25
+     - 24
+   * - 10 GHz feedthrough below carrier (dB)
+     - 77.5
+     - 71.7
+     - 97.4
+   * - 30 GHz spur below carrier (dB)
+     - 88.7
+     - 84.7
+     - 111.9
+   * - Carrier suppression (dB)
+     - 69.0
+     - 68.4
+     - 64.1
+
+The output meets -15 dBm at slow but not at the slow-hot crossing, where
+the gain to the load falls to 1.68 with the buffer's gm at 85 C. DP/DN
+reach 25 to 29 mV against the 40 mV aimed at.
+
+3. DC null
+==========
+
+The calibration stops where the DP - DN DC changes sign, so any DC that is
+not a·c·sin(error) moves the chosen code. In the first circuit the null sat
+at +0.95, +1.02 and +1.07 deg (tt, slow, fast). Scratch decks, derived from
+the trim bench with five to seven codes, or with the quad driven by ideal
+sine sources at a set I-Q error and its real load on DP/DN, were run at tt
+to find the cause. Their results are listed in the following table. Nulls
+from a single ideal-drive run use the slope of the matching pair of runs,
+so they are estimates within about 0.1 deg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Run
+     - Null (deg)
+   * - Whole chain, codes 12 to 24
+     - +0.97
+   * - Q common mode removed at the gates (ideal copy, 20 GHz filtered)
+     - +1.29
+   * - I common mode removed at the sources (ideal copy, I load kept)
+     - +0.79
+   * - Ideal sine drive at 9.92 GHz, real DP/DN load
+     - +1.13
+   * - Ideal drive, DP and DN held at AC ground by 20 pF
+     - +0.57
+   * - Ideal drive at 2.5 GHz, real load
+     - +0.66
+   * - Ideal drive at 2.5 GHz, AC ground
+     - +0.06
+   * - Ideal drive, AC ground, 0.5 ps largest step
+     - +0.58
+   * - Ideal drive, AC ground, drain and source swapped, or five fingers
+     - +0.57
+   * - Ideal drive, c halved / a doubled / 50 fF more on DP / 150 ohm on DP
+     - +1.06 / +1.27 / +1.10 / +0.93
+   * - Ideal drive, AC ground, 10 ohm / 20 ohm in series with the sources
+     - -0.07 / -0.55
+   * - Ideal drive, real load, 20 ohm in series with the sources
+     - -0.33
+   * - Whole chain, 17 ohm / 23 ohm in series with the sources
+     - -0.23 / -0.76
+
+The common modes at 20 GHz on the Q nodes (21 mV) and the I nodes (8 mV)
+move the null by -0.3 and +0.2 deg and mostly cancel. With pure sine drive
+and no common mode, the null stays at +1.1 deg. Half of it remains with DP
+and DN at AC ground, where a memoryless quad must null exactly at
+quadrature, and it falls tenfold from 9.9 to 2.5 GHz. It is therefore the
+lag of the gate-driven Q path inside the devices, and does not come from
+the time step or the junction layout. The other half comes with the 20 GHz
+voltage on DP and DN, and changes little with the load's angle.
+
+A resistor in series with the sources, against the sources' own
+capacitance, gives the I drive a matching lag. It moves the null by about
+-0.08 deg an ohm in the whole chain, and 12 ohm puts it on quadrature. The
+resistor's effect scales with frequency and device capacitance like the
+lag it balances, so it tracks the corners, as the following table shows
+(``trim`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DC null, first circuit (deg)
+     - +0.95
+     - +1.02
+     - +1.07
+   * - DC null, 12 ohm series resistors (deg)
+     - -0.16
+     - +0.05
+     - -0.09
+   * - DC sensitivity (mV per deg)
+     - 1.50
+     - 1.49
+     - 1.45
+
+4. Trim bank
+============
+
+The trim figures of the same runs are listed in the following table. The
+phase steps fall from about 0.7 to 0.4 deg across the codes, because the
+I node follows atan(ωRC). The lower I resistor moves the bank to a flatter
+part of that curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Span, codes 0 to 31 (deg)
+     - 17.45
+     - 16.98
+     - 16.60
+   * - Largest step (deg)
+     - 0.747
+     - 0.729
+     - 0.691
+   * - Smallest step (deg)
+     - 0.397
+     - 0.360
+     - 0.396
+   * - Error at code 0 / 16 / 31 (deg)
+     - -13.7 / -3.4 / +3.7
+     - -14.8 / -4.6 / +2.2
+     - -12.3 / -2.6 / +4.3
+
+The span meets the specification's 16 deg and the largest step its
+0.75 deg at every corner, but neither keeps the 5 % margin aimed at before
+the core is drawn (16.8 deg, 0.71 deg). Quadrature falls between codes 21
+and 26, so at least 2.2 deg of range remains on either side.
