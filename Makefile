@@ -82,12 +82,17 @@ deps:
 	@$(TEST_PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
 	    apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest >/dev/null; }
 
+# The configurations run side by side, because the core's DRC holds one
+# thread for about 14 minutes. Each log is printed once both have ended.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout extract
-	@status=0; \
-	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
 # ---------------------------------------------------------------------------
