@@ -37,6 +37,12 @@ XQ2    C1P  B1N  E1   GND  npn13G2  Nx=3
 XRC1N  VCC  C1N  GND  rppd          w=4u    l=3u                 $ 210 ohm, gain against bandwidth
 XRC1P  VCC  C1P  GND  rppd          w=4u    l=3u
 
+* Cross-coupled caps take the Miller current of Cbc off MP/MN, which lifts
+* the modulator's output at 85 C by about 15 %. More than Cbc lowers the
+* pre-stage gain.
+XCN1P  B1P  C1P       cap_cmim      w=2.2u  l=2.2u               $ about 8 fF, near Cbc of Nx=3
+XCN1N  B1N  C1N       cap_cmim      w=2.2u  l=2.2u
+
 * ---------------------------------------------------------------------------
 * Output pair
 * ---------------------------------------------------------------------------
@@ -46,7 +52,13 @@ XRBP   VB   B2P  GND  rppd          w=0.5u  l=4u                 $ about 2 kohm,
 XRBN   VB   B2N  GND  rppd          w=0.5u  l=4u
 XQ3    OUTN B2P  E2   GND  npn13G2  Nx=6                       $ Nx=6 for the 11 mA tail
 XQ4    OUTP B2N  E2   GND  npn13G2  Nx=6
-XRLN   VCC  OUTN GND  rppd          w=8u    l=1.5u               $ about 55 ohm, swing into the 50 ohm load
-XRLP   VCC  OUTP GND  rppd          w=8u    l=1.5u
+XRLN   VCC  OUTN GND  rppd          w=8u    l=2.5u               $ about 90 ohm, 0.2 V of forward Vbc at fast
+XRLP   VCC  OUTP GND  rppd          w=8u    l=2.5u
+
+* Cross-coupled caps well above Cbc give positive feedback that restores
+* the gain lost at 85 C. Keep them near this size, because the loop gain is
+* already about 0.4 at fast and a larger cap moves the pair toward a latch.
+XCN2P  B2P  OUTP      cap_cmim      w=6.6u  l=6.6u               $ about 65 fF, peaks the gain near 20 GHz
+XCN2N  B2N  OUTN      cap_cmim      w=6.6u  l=6.6u
 
 .ends buffer
