@@ -112,9 +112,13 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 # the run time of every bench, so parallel fingers are merged for simulation.
 extract: build/layout/core.spice
 
+# With an extracted netlist configured, signoff extract checks that netlist
+# and copies it, so Magic's own is taken from a copy of the configuration
+# without that entry.
 build/layout/core.spice: build/layout/core.gds layout/merge.py $(wildcard spice/*.spice)
-	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON) layout/merge.py build/extracted/core.spice $@
+	sed -e '/^extracted/d' signoff/core.toml > build/layout/magic.toml
+	$(SIGNOFF) extract build/layout/magic.toml core --to build/layout/magic
+	$(PYTHON) layout/merge.py build/layout/magic/core.spice $@
 
 core: layout extract
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)

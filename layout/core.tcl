@@ -12,11 +12,11 @@
 array set size {
     XCAP        {w 26   l 26}
     XRBP        {w 1    l 3.6}
-    XRIP        {w 4    l 1.3}
+    XRIP        {w 7    l 1.3}
     XCIP        {w 9.3  l 9.3}
-    XCQP        {w 6.6  l 6.6}
-    XRQP        {w 4    l 2.1}
-    XMR         {w 2.5  l 0.13 ng 1}
+    XCQP        {w 7.5  l 7.5}
+    XRQP        {w 5    l 2.1}
+    XMR         {w 5    l 0.13 ng 2}
     XRVI        {w 1    l 7.5}
     XCVI        {w 20   l 20}
     XCVQ        {w 20   l 20}
@@ -26,6 +26,7 @@ array set size {
     XS2         {w 12   l 0.13 ng 8}
     XS3         {w 24   l 0.13 ng 16}
     XS4         {w 48   l 0.13 ng 32}
+    XRSIP       {w 14   l 0.4}
     XDOUBLER    {w 10   l 0.13 ng 4}
     XMODULATOR  {w 20   l 0.13 ng 4}
 }
@@ -210,7 +211,7 @@ snap internal
 # ---------------------------------------------------------------------------
 
 foreach name {XCAP XCIP XCQP XCVI XCVQ unit} { cap_cell $name }
-foreach name {XRBP XRIP XRQP XRVI} { res_cell $name }
+foreach name {XRBP XRIP XRQP XRVI XRSIP} { res_cell $name }
 proc finger {name} {
     global size
     return [ongrid [expr {double([dict get $size($name) w]) / [dict get $size($name) ng]}]]
@@ -225,7 +226,7 @@ foreach name {XDOUBLER XMODULATOR} {
     set pieces($name) [mos_cell [finger $name] [dict get $size($name) l] \
         [expr {[dict get $size($name) ng] / 2}]]
 }
-set bias_cell [mos_cell [dict get $size(XMR) w] [dict get $size(XMR) l] \
+set bias_cell [mos_cell [finger XMR] [dict get $size(XMR) l] \
     [dict get $size(XMR) ng]]
 load $top
 
@@ -337,7 +338,7 @@ array set trunk $trunks_mod
 # the doubler's drain trunks are the modulator's source trunks
 set y_doubler [expr {$trunk(DP) + 3 * $track + 1.6 + \
     [lindex [cell_size $pieces(XDOUBLER)] 1]}]
-lassign [quad XDOUBLER $y_doubler {VI IP VIB IN VC QP VCB QN VO DP VOB DN}] \
+lassign [quad XDOUBLER $y_doubler {VI IPD VIB IND VC QP VCB QN VO DP VOB DN}] \
     trunks_dbl half_dbl dummies_dbl
 array set trunk $trunks_dbl
 set half_quad [expr {max($half_mod, $half_dbl)}]
@@ -358,17 +359,32 @@ foreach d [concat $dummies_mod $dummies_dbl] {
 }
 
 # ---------------------------------------------------------------------------
-# Top-plate collectors
+# Source resistors and top-plate collectors
 # ---------------------------------------------------------------------------
-# One TopMetal1 bar for each bank, over the doubler's source trunks.
+# Each source resistor stands beside the doubler at the end of its trunk,
+# below the collector bar, and hangs down past the gate trunks, which cross
+# it on Metal2. Its terminals stay on Metal1 for that reason. One TopMetal1
+# bar for each bank lies over the doubler's source trunks.
 
-set bar_bottom [expr {$trunk(IN) - 0.9}]
-set bar_top    [expr {$trunk(IP) + 0.9}]
+set bar_bottom [expr {$trunk(IND) - 0.9}]
+set bar_top    [expr {$trunk(IPD) + 0.9}]
 set y_row0     [expr {$bar_top + $tm_min + $contact / 2.0 + 0.2}]
-set x_stack    [expr {$half_quad + 1.2}]
-foreach s {-1 1} net {IP IN} {
-    stack 3 6 [expr {$s * $x_stack}] $trunk($net)
-    hwire metal3 [expr {$s * $half_quad}] [expr {$s * $x_stack}] $trunk($net) 0.4
+set rs_cell    [device rppd [dict merge $size(XRSIP) {bar 0 guard 0 vias 0}]]
+load $top
+lassign [cell_size $rs_cell] rs_w rs_h
+set x_rs       [expr {$half_quad + 0.6 + 1.6 + $rs_h / 2.0}]
+set x_stack    [expr {$x_rs + $rs_h / 2.0 + 1.2}]
+foreach s {-1 1} net {IPD IND} {
+    set y $trunk($net)
+    set y_rs [expr {$bar_top - $rs_w / 2.0}]
+    lassign [put $rs_cell [expr {$s * $x_rs}] $y_rs 90] x1 y1 x2 y2
+    set inner [expr {$s < 0 ? $x2 - 0.19 : $x1 + 0.19}]
+    set outer [expr {$s < 0 ? $x1 + 0.19 : $x2 - 0.19}]
+    stack 1 3 $inner $y
+    stack 1 3 $outer $y
+    hwire metal3 [expr {$s * $half_quad}] [expr {$inner + $s * 0.25}] $y 0.4
+    hwire metal3 [expr {$outer - $s * 0.25}] [expr {$s * ($x_stack + 0.35)}] $y 0.4
+    stack 3 6 [expr {$s * $x_stack}] $y
 }
 
 # ---------------------------------------------------------------------------
@@ -587,10 +603,11 @@ set y_vi [expr {$y_vq + $track}]
 
 # diode device: drain and gate on VQ, source on VI
 set p [piece $bias_cell -1.5 [expr {$y_vi + 1.2 + [lindex [cell_size $bias_cell] 1] / 2.0}] \
-    [dict get $size(XMR) w] [dict get $size(XMR) ng]]
+    [finger XMR] [dict get $size(XMR) ng]]
 lassign [dict get $p strips] x_drain x_source
 set y_bar [expr {[dict get $p dbot] + 0.45}]
-stack 2 4 $x_drain $y_bar
+piece_bar $p 0 $y_bar
+stack 3 4 $x_drain $y_bar
 vwire metal4 $x_drain $y_vq $y_bar 0.26
 stack 3 4 $x_drain $y_vq
 stack 2 4 $x_source [expr {$y_bar + 0.7}]
