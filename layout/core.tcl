@@ -454,6 +454,7 @@ foreach s {-1 1} bank {P N} {
             set y_tab [expr {$y + $tab_y}]
             if {$r == 0 || $role($k,$r) eq "spare"} {
                 stack 5 6 $x $y_tab
+                vwire metal6 $x $y $y_tab $strap_w
                 continue
             }
             set bit $role($k,$r)
