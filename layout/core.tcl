@@ -13,20 +13,20 @@ array set size {
     XCAP        {w 26   l 26}
     XRBP        {w 1    l 3.6}
     XRIP        {w 7    l 1.3}
-    XCIP        {w 7.6  l 7.6}
+    XCIP        {w 7.2  l 7.2}
     XCQP        {w 7.5  l 7.5}
     XRQP        {w 5    l 2.1}
     XMR         {w 5    l 0.13 ng 2}
     XRVI        {w 1    l 7.5}
     XCVI        {w 20   l 20}
     XCVQ        {w 20   l 20}
-    unit        {w 2.9  l 2.9}
+    unit        {w 3    l 3}
     XS0         {w 3    l 0.13 ng 2}
     XS1         {w 6    l 0.13 ng 4}
     XS2         {w 12   l 0.13 ng 8}
     XS3         {w 24   l 0.13 ng 16}
     XS4         {w 48   l 0.13 ng 32}
-    XRSIP       {w 14   l 0.4}
+    XRSIP       {w 26   l 0.4}
     XDOUBLER    {w 10   l 0.13 ng 4}
     XMODULATOR  {w 20   l 0.13 ng 4}
 }
@@ -518,7 +518,7 @@ set switch_h [lindex [cell_size $switch(XS4)] 1]
 set y_switch [expr {$y_trim(0) + 0.8 + $switch_h / 2.0}]
 
 foreach s {-1 1} bank {P N} {
-    set x [expr {$s * 1.4}]
+    set x [expr {$s * 1.8}]
     foreach bit $switch_order {
         set name XS$bit
         lassign [cell_size $switch($name)] sw sh

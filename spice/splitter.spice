@@ -20,8 +20,8 @@ XRBN  AN  VI  GND rppd w=1u l=3.6u
 * trim range at every corner.
 XRIP  AP  IP  GND rppd w=7u   l=1.3u    $ 58 ohm, low enough to flatten the trim steps
 XRIN  AN  IN  GND rppd w=7u   l=1.3u
-XCIP  IP  GND cap_cmim w=7.6u l=7.6u    $ 88 fF, with the drawn bank's wiring on the node
-XCIN  IN  GND cap_cmim w=7.6u l=7.6u
+XCIP  IP  GND cap_cmim w=7.2u l=7.2u    $ 80 fF, with the drawn bank's wiring on the node
+XCIN  IN  GND cap_cmim w=7.2u l=7.2u
 XBP   IP  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
 XBN   IN  GND TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 trim_bank
 
