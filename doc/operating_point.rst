@@ -7,13 +7,15 @@ Hogdub doubler operating point
 =================================
 
 The doubler is a quad of four sg13_lv NMOS devices (10/0.13 um, four
-fingers each) in triode. The I phases drive the sources through 12 ohm
+fingers each) in triode. The I phases drive the sources through 6.3 ohm
 series resistors, and the Q phases drive the gates around VQ, which an
 NMOS replica of two doubler fingers sets one Vgs above VI = 0.30 V. With a
 source swing a, a gate swing c and an overdrive Vov, each output carries a
 20 GHz current near k·a·c, into its own channel conductance of about
 2·k·Vov in parallel with the modulator, the buffer input and the sense tap.
-Every figure below comes from the schematics with estimated wire loads.
+Sections 1 to 4 give figures from the schematics before the core was
+drawn, with 12 ohm source resistors, 2.3 um trim units and a 9.3 um I
+capacitor. Section 5 gives the drawn core, simulated from its extraction.
 
 1. Operating point
 ==================
@@ -288,3 +290,66 @@ The span meets the specification's 16 deg and the largest step its
 0.75 deg at every corner, but neither keeps the 5 % margin aimed at before
 the core is drawn (16.8 deg, 0.71 deg). Quadrature falls between codes 21
 and 26, so at least 2.2 deg of range remains on either side.
+
+5. Drawn core
+=============
+
+The extraction of the drawn core carries loads that the schematic does
+not. Each I node has about 18 fF to ground and 2 fF to the other I node,
+each trim bit node has 2.6 fF (bit 0) to 17 fF (bit 4) to ground, and each
+doubler source node has about 9 fF, mostly to DP and DN. With the schematic
+sizes the span fell to 12.1 to 12.9 deg and the DC null moved to -0.8 to
+-0.9 deg. The trim units were raised from 2.3 to 3 um, the I capacitor
+lowered from 9.3 to 7.2 um to keep quadrature inside the range, and the
+source resistors halved to 6.3 ohm (32/0.5 um, as 0.5 um is the shortest
+rppd the rules allow) against the larger source capacitance.
+
+The following table gives the trim figures on the extracted core
+(``signoff run signoff/core.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Span, codes 0 to 31 (deg)
+     - 19.22
+     - 17.06
+     - 19.18
+   * - Largest step (deg)
+     - 1.212
+     - 0.980
+     - 1.249
+   * - Smallest step (deg)
+     - 0.301
+     - 0.260
+     - 0.312
+   * - Error at code 0 / 16 / 31 (deg)
+     - -12.8 / -0.3 / +6.4
+     - -14.4 / -3.3 / +2.7
+     - -11.0 / +1.4 / +8.2
+   * - DC null (deg)
+     - -0.22
+     - -0.19
+     - -0.27
+   * - DP/DN at 20 GHz (mV)
+     - 18.6
+     - 20.5
+     - 17.6
+
+The span meets 16.8 deg at every corner, but the largest step misses the
+0.75 deg limit. The largest step is three to four times the smallest,
+against 1.9 in the schematic, so no unit size gives both the span and the
+step. Small-signal scratch runs on the extracted netlist at slow kept that
+ratio between 3 and 4 over units of 2.3 to 3.6 um, I
+capacitors of 4 to 12 um, I resistors of 29 to 58 ohm and switches one to
+four times as wide. The largest single step is the change from code 7 to
+8, because bits 0 to 2 lose more of their weight to their wiring than
+bit 3. The DP/DN amplitude falls by about a quarter from the schematic.
+The spurs bench at tt with ten mismatch samples, run with 6.7 ohm source
+resistors, gave 17.6 to 38.6 dB of 10 GHz feedthrough below the carrier,
+under 25 dB on three samples. The top bench has not been run on this
+core.

@@ -26,7 +26,7 @@ array set size {
     XS2         {w 12   l 0.13 ng 8}
     XS3         {w 24   l 0.13 ng 16}
     XS4         {w 48   l 0.13 ng 32}
-    XRSIP       {w 30   l 0.5}
+    XRSIP       {w 32   l 0.5}
     XDOUBLER    {w 10   l 0.13 ng 4}
     XMODULATOR  {w 20   l 0.13 ng 4}
 }

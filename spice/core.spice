@@ -12,8 +12,8 @@ XSPLITTER GND INP INN IP IN QP QN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB splitter
 * capacitance gives the I drive the same lag, and scales with it over corners.
 * The drawn source trunks add about 9 fF to each source node, so the resistor
 * is half the 12 ohm that the schematic alone needs.
-XRSIP      IP IPD GND rppd w=30u l=0.5u                      $ 6.7 ohm, sets the null on quadrature; 0.5 um is the shortest rppd
-XRSIN      IN IND GND rppd w=30u l=0.5u
+XRSIP      IP IPD GND rppd w=32u l=0.5u                      $ 6.3 ohm, sets the null on quadrature; 0.5 um is the shortest rppd
+XRSIN      IN IND GND rppd w=32u l=0.5u
 XDOUBLER   IPD IND QP QN DP DN GND quad w=10u l=0.13u ng=4   $ Ron about 200 ohm at Vov 0.28 V
 
 * modulator
