@@ -297,12 +297,12 @@ and 26, so at least 2.2 deg of range remains on either side.
 The extraction of the drawn core carries loads that the schematic does
 not. Each I node has about 18 fF to ground and 2 fF to the other I node,
 each trim bit node has 2.6 fF (bit 0) to 17 fF (bit 4) to ground, and each
-doubler source node has about 9 fF, mostly to DP and DN. With the schematic
-sizes the span fell to 12.1 to 12.9 deg and the DC null moved to -0.8 to
--0.9 deg. The trim units were raised from 2.3 to 3 um, the I capacitor
-lowered from 9.3 to 7.2 um to keep quadrature inside the range, and the
-source resistors halved to 6.3 ohm (32/0.5 um, as 0.5 um is the shortest
-rppd the rules allow) against the larger source capacitance.
+doubler source node has about 14 fF, 6 fF of it to DP and DN. With the
+schematic sizes the span fell to 12.1 to 12.9 deg and the DC null moved to
+-0.8 to -0.9 deg. The trim units were raised from 2.3 to 3 um, the I
+capacitor lowered from 9.3 to 7.2 um to keep quadrature inside the range,
+and the source resistors halved to 6.3 ohm (32/0.5 um, as 0.5 um is the
+shortest rppd the rules allow) against the larger source capacitance.
 
 The following table gives the trim figures on the extracted core
 (``signoff run signoff/core.toml``).

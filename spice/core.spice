@@ -10,7 +10,7 @@ XSPLITTER GND INP INN IP IN QP QN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB splitter
 * The gate drive reaches the channel about 0.6 deg late at 10 GHz, which put
 * the DC null 1 deg off quadrature. A series resistor against the sources' own
 * capacitance gives the I drive the same lag, and scales with it over corners.
-* The drawn source trunks add about 9 fF to each source node, so the resistor
+* The drawn source trunks add about 14 fF to each source node, so the resistor
 * is half the 12 ohm that the schematic alone needs.
 XRSIP      IP IPD GND rppd w=32u l=0.5u                      $ 6.3 ohm, sets the null on quadrature; 0.5 um is the shortest rppd
 XRSIN      IN IND GND rppd w=32u l=0.5u
