@@ -49,6 +49,11 @@ corner unless a corner is named. Each note gives the cause and the fix.
    can't be read in .control, so .csparam carries it. A second tran starts
    a new plot, so each figure is printed right after its own run.
 
+1.8 Sink drive capacitors loading the tank
+   Sink drive capacitors raised to 20 um square to lift the follower's
+   least current did not raise it, and loaded the tank, so the fast corner
+   fell to 9.70 GHz. They were left at 16.3 um.
+
 2. Core
 =======
 
@@ -89,6 +94,26 @@ corner unless a corner is named. Each note gives the cause and the fix.
    0.741 deg at tt against 0.75 deg, which leaves almost no margin. A complementary bank on the Q node
    was not used because the Q node moves about 0.27 deg a femtofarad, which
    needs a unit near 1 fF.
+
+2.8 DC null 1 deg off quadrature
+   The DP-DN DC changed sign at +0.95, +1.02 and +1.07 deg of I-Q error
+   (tt, slow, fast). Runs with ideal sine drive showed that the common
+   modes at 20 GHz on the I and Q nodes move the null by +0.2 and -0.3 deg
+   and mostly cancel, while a lag of the gate-driven Q path inside the
+   devices gives about half of the gap and the 20 GHz voltage on DP/DN the
+   rest. A 12 ohm rppd in series with each doubler source gives the I drive
+   a matching lag and puts the null at -0.16, +0.05 and -0.09 deg. The
+   runs are listed in the Hogdub doubler operating point, section 3.
+
+2.9 VI pulled down with the splitter bias
+   Lowering the splitter's bias current to lower the quad's overdrive also
+   dropped VI to 0.16 V through its 2 kohm resistor. The replica was widened
+   to two fingers instead.
+
+2.10 Trim step over the limit with a stiffer splitter
+   A 63 ohm I resistor with a 120 fF, 98 ohm Q branch gave a largest trim
+   step of 0.751 deg at tt and a follower current ratio of 0.287 at slow.
+   The Q branch was eased to 85 fF and 123 ohm, with a 58 ohm I resistor.
 
 3. Whole circuit
 ================
