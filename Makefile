@@ -23,11 +23,13 @@ all: rtl
 # Logic
 # ---------------------------------------------------------------------------
 
-rtl: build/rtl/cal_sar.vvp
+RTL_SOURCES := rtl/cal_logic.sv rtl/cal_sar.sv rtl/cal_az.sv
 
-build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+rtl: build/rtl/cal_logic.vvp
+
+build/rtl/cal_logic.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s cal_logic -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Whole circuit

@@ -2,7 +2,10 @@
 * chain.inc    Analog chain with bench-driven trim code
 * ---------------------------------------------------------------------------
 
-* The deck drives code4_in to code0_in and clk_in.
+* The deck drives code4_in to code0_in and clk_in. The auto-zero ends at
+* az_end, just after the clock edge at 20 ns, as in the whole macro.
+
+.param az_end = 20.15n
 
 xtrim4   trim4 code4_in vdd 0 sg13g2_buf_1
 xtrim3   trim3 code3_in vdd 0 sg13g2_buf_1
@@ -10,6 +13,8 @@ xtrim2   trim2 code2_in vdd 0 sg13g2_buf_1
 xtrim1   trim1 code1_in vdd 0 sg13g2_buf_1
 xtrim0   trim0 code0_in vdd 0 sg13g2_buf_1
 rclk     clk_in clk 50
+vaz      az_in 0 pwl(0 0 1n {vdd} {az_end} {vdd} {az_end+80p} 0)
+xaz      az az_in vdd 0 sg13g2_buf_1
 
 * baseband static
 vbbp     bbp_in 0 {vdd}
@@ -17,7 +22,7 @@ vbbn     bbn_in 0 0
 rbbp     bbp_in bbp 50
 rbbn     bbn_in bbn 50
 
-xchain   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk
+xchain   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk az
 +        trim4 trim3 trim2 trim1 trim0 bbp bbn outp outn cmp hogdub_analog
 ccmp     cmp 0 5f
 

@@ -32,7 +32,7 @@ VT0      t0     0      0
 VCLK     clk    0      {vdd}
 VBBP     bbp    0      {vdd}
 VBBN     bbn    0      0
-XCHAIN   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk
+XCHAIN   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk t0
 +        t4 t0 t0 t0 t0 bbp bbn outp outn cmp hogdub_analog
 RLOAD    outp   outn   50
 CCMP     cmp    0      5f

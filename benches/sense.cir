@@ -1,134 +1,257 @@
-Hogdub sense path: preamp and comparator on a stand-in doubler output
+Hogdub sense path: trim steps and offset on the whole analog chain
 * ---------------------------------------------------------------------------
 * sense.cir    Sense path settling, gain and offset
 * ---------------------------------------------------------------------------
 
-* Doubler DC sensitivity, the smallest that the trim bench gives over the
-* corners (0.92 mV a degree at slow), so the offset in degrees is not
-* understated at any corner.
-.param dc_mv_per_deg = 0.9
-.param lsb_v         = {0.5e-3 * dc_mv_per_deg}
-.csparam kdeg = {dc_mv_per_deg}
-.csparam lsb  = {lsb_v}
+.include ../spice/hogdub.spice
+.include fixture.inc
+.include chain.inc
+
 .csparam vsup = {vdd}
-
-* ---------------------------------------------------------------------------
-* Supply and bias
-* ---------------------------------------------------------------------------
-VDD    VDD   0      {vdd}
-IIB    IBP   0      40u
-
-* ---------------------------------------------------------------------------
-* Doubler stand-in
-* ---------------------------------------------------------------------------
-* DC term and trim step
-VOFS   TA    0      dc 0
-VSTEP  TERM  TA     pwl(0 0 5.6n 0 5.65n {lsb_v})
-
-* 20 GHz ripple in antiphase
-* The ripple amplitude ramps up over 2 ns. A sine switched on at full
-* amplitude leaves a decaying DC error behind the low-pass, which the search
-* would read as offset.
-VRIP   RIP   0      sin(0 40m 20G)
-VENV   ENV   0      pwl(0 0 2n 1)
-BSP    SP    0      v = 0.3 + 0.5*v(TERM) + v(RIP)*v(ENV)
-BSN    SN    0      v = 0.3 - 0.5*v(TERM) - v(RIP)*v(ENV)
-RSP    SP    DP     150
-RSN    SN    DN     150
 
 * ---------------------------------------------------------------------------
 * Clock
 * ---------------------------------------------------------------------------
-* The first falling edge is at 0.5 ns, so each short search run decides once
-* from its operating point. Rising edges follow at 5.6 ns and every 10 ns.
-VCLK   CKS   0      pulse({vdd} 0 0.5n 50p 50p 5n 10n)
-RCLK   CKS   CLK    50
+* As in the macro up to the first decision at 25 ns. Each judged step
+* (rising edges at 30, 46 and 62 ns) keeps its 5 ns to the deciding falling
+* edge, and the comparator is back in reset 2 ns after it, so that the
+* final level is read on a clean comparator input. From 71 ns the offset
+* search decides every 5 ns, 3 ns after each change of the injected current.
+vclk     clk_in 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd}
++                    25n {vdd} 25.05n 0 30n 0 30.05n {vdd}
++                    35n {vdd} 35.05n 0 37n 0 37.05n {vdd} 41n {vdd} 41.05n 0 46n 0 46.05n {vdd}
++                    51n {vdd} 51.05n 0 53n 0 53.05n {vdd} 57n {vdd} 57.05n 0 62n 0 62.05n {vdd}
++                    67n {vdd} 67.05n 0 69n 0 69.05n {vdd}
++                    74n {vdd} 74.05n 0 76n 0 76.05n {vdd} 79n {vdd} 79.05n 0 81n 0 81.05n {vdd}
++                    84n {vdd} 84.05n 0 86n 0 86.05n {vdd} 89n {vdd} 89.05n 0 91n 0 91.05n {vdd}
++                    94n {vdd} 94.05n 0 96n 0 96.05n {vdd} 99n {vdd} 99.05n 0 101n 0 101.05n {vdd}
++                    104n {vdd} 104.05n 0 106n 0)
 
 * ---------------------------------------------------------------------------
-* Sense path
+* Trim code
 * ---------------------------------------------------------------------------
-XPRE   VDD   0      IBP   DP    DN    PP    PN    preamp
-XCMP   VDD   0      CLK   PP    PN    Q     comparator
-CQ     Q     0      5f
+* Codes change 0.1 ns after the clock edge, as the logic's outputs do:
+* 10000, 11000 at 30 ns, 10000 at 39 ns, 01000 at 46 ns, 01111 at 55 ns and
+* 10000 at 62 ns.
+vcode4   code4_in 0 pwl(0 0 1n {vdd} 46.1n {vdd} 46.18n 0 62.1n 0 62.18n {vdd})
+vcode3   code3_in 0 pwl(0 0 30.1n 0 30.18n {vdd} 39.1n {vdd} 39.18n 0
++                       46.1n 0 46.18n {vdd} 62.1n {vdd} 62.18n 0)
+vcode2   code2_in 0 pwl(0 0 55.1n 0 55.18n {vdd} 62.1n {vdd} 62.18n 0)
+vcode1   code1_in 0 pwl(0 0 55.1n 0 55.18n {vdd} 62.1n {vdd} 62.18n 0)
+vcode0   code0_in 0 pwl(0 0 55.1n 0 55.18n {vdd} 62.1n {vdd} 62.18n 0)
+
+* ---------------------------------------------------------------------------
+* Offset search stimulus
+* ---------------------------------------------------------------------------
+* A differential current into DP and out of DN moves the doubler's DC term.
+* It is zero until the search sets it.
+ioffset  xchain.dn xchain.dp dc 0
 
 .control
 set num_threads=1
-option noinit
-save v(PP) v(PN) v(Q) i(VDD)
+save v(xchain.sensep) v(xchain.sensen) v(xchain.xpreamp.fp) v(xchain.xpreamp.fn)
++ v(xchain.xpreamp.outp) v(xchain.xpreamp.outn) v(cmp)
++ v(xchain.xcore.ip) v(xchain.xcore.in) v(xchain.xcore.qp) v(xchain.xcore.qn)
 
-* Every result vector is created before the first analysis, so that it lives
-* in the const plot and survives the destroy of each search run.
-let lo          = -10m
-let hi          = 10m
-let step        = 0
-let mid         = 0
-let qend        = 0
-let offset_v    = 0
-let vin         = 0
-let vd_low      = 0
-let vd_high     = 0
-let preamp_cm_v = 0
-let preamp_gain = 0
-let settle_ns   = 0
-let isense_ma   = 0
+* first stop at the start of the offset search
+stop when time > 71n
+tran 1p 106n 0 2p
 
-* offset search over +-10 mV
-while step < 11
-  let mid = (lo + hi) / 2
-  alter vofs dc = $&mid
-  tran 2p 3n
-  let qend = v(q)[length(v(q)) - 1]
-  if qend > vsup / 2
-    let hi = mid
+let vc = v(xchain.sensep) - v(xchain.sensen)
+let vf = v(xchain.xpreamp.fp) - v(xchain.xpreamp.fn)
+let vi = v(xchain.xcore.ip) - v(xchain.xcore.in)
+let vq = v(xchain.xcore.qp) - v(xchain.xcore.qn)
+let vcm = (v(xchain.xpreamp.outp) + v(xchain.xpreamp.outn)) / 2
+
+* ---------------------------------------------------------------------------
+* Settled levels of 11000, 01000 and 10000
+* ---------------------------------------------------------------------------
+* The filtered input and the phase are read while the comparator decides,
+* the comparator input 1.5 ns into the following reset.
+meas tran in_11 avg vf  from=36n   to=37n
+meas tran in_01 avg vf  from=52n   to=53n
+meas tran in_10 avg vf  from=68n   to=69n
+meas tran cmp_11 avg vc from=38.5n to=39n
+meas tran cmp_01 avg vc from=54.5n to=55n
+meas tran cmp_10 avg vc from=70.5n to=71n
+meas tran cm_10 avg vcm from=68n   to=69n
+
+* I-Q phase of the fundamental over ten VCO periods
+let phase_11 = 0
+let phase_01 = 0
+let window = 0
+while window < 2
+  if window eq 0
+    let w_start = 36n
   else
-    let lo = mid
+    let w_start = 52n
   end
-  destroy
+  meas tran t_first when vi=0 rise=1 from=$&w_start
+  meas tran t_last when vi=0 rise=11 from=$&w_start
+  let omega = 20 * pi / (t_last - t_first)
+  let i_cos = vi * cos(omega * time)
+  let i_sin = vi * sin(omega * time)
+  let q_cos = vq * cos(omega * time)
+  let q_sin = vq * sin(omega * time)
+  meas tran a_ic integ i_cos from=$&t_first to=$&t_last
+  meas tran a_is integ i_sin from=$&t_first to=$&t_last
+  meas tran a_qc integ q_cos from=$&t_first to=$&t_last
+  meas tran a_qs integ q_sin from=$&t_first to=$&t_last
+  let dot   = a_ic * a_qc + a_is * a_qs
+  let cross = a_ic * a_qs - a_is * a_qc
+  let error_deg = atan(dot / cross) * 180 / pi
+  if window eq 0
+    let phase_11 = error_deg
+  else
+    let phase_01 = error_deg
+  end
+  let window = window + 1
+end
+
+let preamp_gain   = (cmp_11 - cmp_01) / (in_11 - in_01)
+let dc_mv_per_deg = abs(in_11 - in_01) / abs(phase_11 - phase_01) * 1e3
+let lsb_cmp       = abs(cmp_11 - cmp_01) / 16
+let band          = lsb_cmp / 4
+let preamp_cm_v   = cm_10
+
+* ---------------------------------------------------------------------------
+* Settling
+* ---------------------------------------------------------------------------
+* Each step is judged from its rising edge up to the deciding falling edge,
+* against the level read in the next reset. A step still outside the band
+* at that edge reports 10 ns.
+let step = 0
+let settle_ns = 0
+let settle_up_ns = 0
+let settle_down_ns = 0
+let settle_carry_ns = 0
+while step < 3
+  if step eq 0
+    let t_edge = 30n
+    let level = cmp_11
+  end
+  if step eq 1
+    let t_edge = 46n
+    let level = cmp_01
+  end
+  if step eq 2
+    let t_edge = 62n
+    let level = cmp_10
+  end
+  let t_decide = t_edge + 5n
+  let t_last_in = t_decide - 0.1n
+  meas tran at_edge avg vc from=$&t_last_in to=$&t_decide
+  let span    = (time gt t_edge) and (time lt t_decide)
+  let outside = span * (abs(vc - level) gt band)
+  let settle = (vecmax(outside * time) - t_edge) * 1e9
+  if settle < 0
+    let settle = 0
+  end
+  if abs(at_edge - level) > band
+    let settle = 10
+  end
+  if step eq 0
+    let settle_up_ns = settle
+  end
+  if step eq 1
+    let settle_down_ns = settle
+  end
+  if step eq 2
+    let settle_carry_ns = settle
+  end
+  if settle > settle_ns
+    let settle_ns = settle
+  end
   let step = step + 1
 end
-let offset_v = (lo + hi) / 2
 
-* gain and the two DC levels of the step
-let vin = offset_v - lsb / 2
-alter vofs dc = $&vin
-op
-let vd_low = v(pp) - v(pn)
-let vin = offset_v + lsb / 2
-alter vofs dc = $&vin
-op
-let vd_high     = v(pp) - v(pn)
-let preamp_cm_v = (v(pp) + v(pn)) / 2
-let preamp_gain = (vd_high - vd_low) / lsb
-destroy
-
-* trim step across the threshold
-* The step comes with the rising edge at 5.6 ns and is judged against its DC
-* level up to the evaluation edge at 10.5 ns. A step still outside the band
-* at that edge reports 10 ns.
-let vin = offset_v - lsb / 2
-alter vofs dc = $&vin
-tran 2p 16n
-let vd = v(pp) - v(pn)
-meas tran vd_edge   avg vd      from=10.35n to=10.45n
-meas tran isense    avg i(vdd)  from=5.6n   to=15.6n
-let band      = 0.1 * abs(vd_high - vd_low)
-let window    = (time gt 5.6n) and (time lt 10.45n)
-let outside   = window * (abs(vd - vd_high) gt band)
-let settle_ns = (vecmax(outside * time) - 5.6n) * 1e9
-if abs(vd_edge - vd_high) > band
-  let settle_ns = 10
+* ---------------------------------------------------------------------------
+* Offset search
+* ---------------------------------------------------------------------------
+* The threshold is bracketed on the comparator input, and the offset is
+* the filtered preamp input seen with the two closest answers, so the
+* injected current needs no calibration. The first guess of its effect
+* (8 mV a microamp at the comparator) is refined from each answer. The
+* search assumes the threshold within 16 mV of zero and fails if an end of
+* that range is never confirmed by a decision.
+let lo_v = -16m
+let hi_v = 16m
+let lo_f = 0
+let hi_f = 0
+let lo_seen = 0
+let hi_seen = 0
+let i_now = 0
+let c_now = cmp_10
+let slope = 8e3
+let decision = 0
+while decision < 7
+  let t_alter  = 71n + 5n * decision
+  let t_decide = t_alter + 3n
+  let t_read   = t_alter + 4.95n
+  let target = (lo_v + hi_v) / 2
+  let i_next = i_now + (target - c_now) / slope
+  alter ioffset dc = $&i_next
+  delete all
+  let t_stop = t_alter + 5n
+  if decision < 6
+    stop when time > $&t_stop
+  end
+  resume
+  let vc = v(xchain.sensep) - v(xchain.sensen)
+  let vf = v(xchain.xpreamp.fp) - v(xchain.xpreamp.fn)
+  let t_from = t_decide - 0.1n
+  meas tran c_seen avg vc from=$&t_from to=$&t_decide
+  let t_from = t_decide - 0.2n
+  meas tran f_seen avg vf from=$&t_from to=$&t_decide
+  meas tran q_seen find v(cmp) at=$&t_read
+  if abs(i_next - i_now) > 1e-9
+    let slope_seen = (c_seen - c_now) / (i_next - i_now)
+    if slope_seen > 0
+      let slope = slope_seen
+    end
+  end
+  if q_seen > vsup / 2
+    if c_seen < hi_v
+      let hi_v = c_seen
+      let hi_f = f_seen
+    end
+    let hi_seen = 1
+  else
+    if c_seen > lo_v
+      let lo_v = c_seen
+      let lo_f = f_seen
+    end
+    let lo_seen = 1
+  end
+  let i_now = i_next
+  let c_now = c_seen
+  let decision = decision + 1
 end
-let isense_ma = -isense * 1e3
 
-* figures
-let offset_mv  = offset_v * 1e3
-let offset_deg = offset_mv / kdeg
+let offset_mv  = (lo_f + hi_f) / 2 * 1e3
+let offset_deg = offset_mv / dc_mv_per_deg
+let search_mv  = abs(hi_f - lo_f) / 2 * 1e3
+if lo_seen * hi_seen eq 0
+  echo "sense: the threshold was not bracketed by the search"
+  let offset_mv  = 1e3
+  let offset_deg = 1e3
+end
+
+* ---------------------------------------------------------------------------
+* Figures
+* ---------------------------------------------------------------------------
+let lsb_cmp_mv = lsb_cmp * 1e3
 echo "settle_ns = $&settle_ns"
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
+echo "settle_carry_ns = $&settle_carry_ns"
+echo "lsb_cmp_mv = $&lsb_cmp_mv"
+echo "dc_mv_per_deg = $&dc_mv_per_deg"
 echo "preamp_gain = $&preamp_gain"
 echo "preamp_cm_v = $&preamp_cm_v"
 echo "offset_mv = $&offset_mv"
 echo "offset_deg = $&offset_deg"
-echo "isense_ma = $&isense_ma"
+echo "search_mv = $&search_mv"
 .endc
 
 .end

@@ -1,19 +1,19 @@
 * ---------------------------------------------------------------------------
-* preamp.spice    Sense low-pass and two-stage PMOS preamplifier
+* preamp.spice    Sense low-pass and auto-zeroed two-stage preamp
 * ---------------------------------------------------------------------------
 
-.subckt preamp VDD GND IB INP INN OUTP OUTN
+.subckt preamp VDD GND IB INP INN CP CN AZ AZ_IN
 
 * ---------------------------------------------------------------------------
 * Input low-pass
 * ---------------------------------------------------------------------------
-* The series resistors keep the tap near 1 kohm at 20 GHz, so DP and DN
-* carry the doubler output to the modulator. The stage 1 gates (about
-* 0.8 pF) add to the cmim.
-XRFP   INP  FP   GND  rppd          w=1u    l=3.6u               $ 1 kohm
-XRFN   INN  FN   GND  rppd          w=1u    l=3.6u
-XCFP   FP   GND       cap_cmim      w=10u   l=10u                $ 150 fF
-XCFN   FN   GND       cap_cmim      w=10u   l=10u
+* The series resistors keep the tap above 1 kohm at 20 GHz, so DP and DN
+* carry the doubler output to the modulator. The stage 1 gates add about
+* 0.1 pF to each cmim.
+XRFP   INP  FP   GND  rppd          w=1u    l=4u                 $ 1.1 kohm
+XRFN   INN  FN   GND  rppd          w=1u    l=4u
+XCFP   FP   GND       cap_cmim      w=13u   l=13u                $ 0.26 pF, tau 0.45 ns with the gates
+XCFN   FN   GND       cap_cmim      w=13u   l=13u
 
 * ---------------------------------------------------------------------------
 * Bias
@@ -21,27 +21,39 @@ XCFN   FN   GND       cap_cmim      w=10u   l=10u
 XMREF  IB   IB   VDD  VDD  sg13_lv_pmos  w=10u   l=0.5u   ng=2   $ 40 uA from the pin
 XMT1   S1   IB   VDD  VDD  sg13_lv_pmos  w=50u   l=0.5u   ng=10  $ 200 uA
 XMT2   S2   IB   VDD  VDD  sg13_lv_pmos  w=40u   l=0.5u   ng=8   $ 160 uA
-XMNB   NB   IB   VDD  VDD  sg13_lv_pmos  w=5u    l=0.5u   ng=1   $ 20 uA
-XMND   NB   NB   GND  GND  sg13_lv_nmos  w=5u    l=2u     ng=1
 
 * ---------------------------------------------------------------------------
 * First stage
 * ---------------------------------------------------------------------------
-XM1A   N1M  FP   S1   S1   sg13_lv_pmos  w=160u  l=0.3u   ng=32  $ weak inversion, 0.32 mV Vt sigma
-XM1B   N1P  FN   S1   S1   sg13_lv_pmos  w=160u  l=0.3u   ng=32
+XM1A   N1M  FP   S1   S1   sg13_lv_pmos  w=100u  l=0.2u   ng=20  $ moderate inversion, offset is auto-zeroed
+XM1B   N1P  FN   S1   S1   sg13_lv_pmos  w=100u  l=0.2u   ng=20
 XRL1A  N1M  GND  GND  rppd          w=2u    l=22.4u              $ 2.9 kohm, 0.29 V drop
 XRL1B  N1P  GND  GND  rppd          w=2u    l=22.4u
 
 * ---------------------------------------------------------------------------
 * Second stage
 * ---------------------------------------------------------------------------
-* The sinks take half of each branch current, so the loads can be twice as
-* large for the same 0.42 V output common mode.
-XM2A   OUTN N1P  S2   S2   sg13_lv_pmos  w=30u   l=0.2u   ng=6   $ small, offset divided by stage 1
-XM2B   OUTP N1M  S2   S2   sg13_lv_pmos  w=30u   l=0.2u   ng=6
-XRL2A  OUTN GND  GND  rppd          w=2u    l=86u                $ 11 kohm
-XRL2B  OUTP GND  GND  rppd          w=2u    l=86u
-XMSA   OUTN NB   GND  GND  sg13_lv_nmos  w=10u   l=2u     ng=2   $ 40 uA, long for matching
-XMSB   OUTP NB   GND  GND  sg13_lv_nmos  w=10u   l=2u     ng=2
+* Low loads keep the output pole near 0.6 ns, so a trim step settles within
+* the 5 ns before its decision.
+XM2A   OUTN N1P  S2   S2   sg13_lv_pmos  w=60u   l=0.2u   ng=12  $ wide for gm at 80 uA
+XM2B   OUTP N1M  S2   S2   sg13_lv_pmos  w=60u   l=0.2u   ng=12
+XRL2A  OUTN GND  GND  rppd          w=2u    l=43u                $ 5.6 kohm, 0.45 V output level
+XRL2B  OUTP GND  GND  rppd          w=2u    l=43u
+
+* ---------------------------------------------------------------------------
+* Auto-zero
+* ---------------------------------------------------------------------------
+* While AZ is high the coupling caps take the output offset, with their
+* comparator side held at VREF. AZ_IN shorts the filtered inputs and must
+* fall after AZ, so that the caps never take part of the input signal.
+XCCP   CP   OUTP      cap_cmim      w=11u   l=11u                $ 0.19 pF, 0.75 of the gain reaches the comparator
+XCCN   CN   OUTN      cap_cmim      w=11u   l=11u
+XSWP   CP   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ small, little charge to inject
+XSWN   CN   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
+XSWI   FP   AZ_IN FN  GND  sg13_lv_nmos  w=2u    l=0.13u  ng=1   $ its charge decays through the filter
+
+* comparator common mode
+XMT3   VREF IB   VDD  VDD  sg13_lv_pmos  w=2.5u  l=0.5u   ng=1   $ 10 uA
+XMVR   VREF VREF GND  GND  sg13_lv_nmos  w=2u    l=1u     ng=1   $ near 0.42 V
 
 .ends preamp
