@@ -55,7 +55,9 @@ XSWN   CN   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XSWI   FP   AZ_IN FN  GND  sg13_lv_nmos  w=20u   l=0.13u  ng=4   $ 60 ohm against 2.2 kohm, charge decays in the filter
 
 * comparator common mode
-XMT3   VREF IB   VDD  VDD  sg13_lv_pmos  w=2.5u  l=0.5u   ng=1   $ 10 uA
-XMVR   VREF VREF GND  GND  sg13_lv_nmos  w=2u    l=1u     ng=1   $ near 0.42 V
+* A resistor rather than a diode sets VREF, because an NMOS diode at the slow
+* corner sits too high for the PMOS-input comparator.
+XMT3   VREF IB   VDD  VDD  sg13_lv_pmos  w=5u    l=0.5u   ng=1   $ 20 uA
+XRVR   VREF GND  GND  rppd          w=1u    l=80u                $ 21 kohm, 0.42 V like the old output level
 
 .ends preamp
