@@ -16,16 +16,17 @@ Hogdub sense path: trim steps and offset on the whole analog chain
 * (rising edges at 30, 46 and 62 ns) keeps its 5 ns to the deciding falling
 * edge, and the comparator is back in reset 2 ns after it, so that the
 * final level is read on a clean comparator input. From 71 ns the offset
-* search decides every 5 ns, 3 ns after each change of the injected current.
+* search decides 3 ns after each change of the injected current and keeps
+* the full 5 ns of evaluation, which the slow corner needs.
 vclk     clk_in 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd}
 +                    25n {vdd} 25.05n 0 30n 0 30.05n {vdd}
 +                    35n {vdd} 35.05n 0 37n 0 37.05n {vdd} 41n {vdd} 41.05n 0 46n 0 46.05n {vdd}
 +                    51n {vdd} 51.05n 0 53n 0 53.05n {vdd} 57n {vdd} 57.05n 0 62n 0 62.05n {vdd}
 +                    67n {vdd} 67.05n 0 69n 0 69.05n {vdd}
-+                    74n {vdd} 74.05n 0 76n 0 76.05n {vdd} 79n {vdd} 79.05n 0 81n 0 81.05n {vdd}
-+                    84n {vdd} 84.05n 0 86n 0 86.05n {vdd} 89n {vdd} 89.05n 0 91n 0 91.05n {vdd}
-+                    94n {vdd} 94.05n 0 96n 0 96.05n {vdd} 99n {vdd} 99.05n 0 101n 0 101.05n {vdd}
-+                    104n {vdd} 104.05n 0 106n 0)
++                    74n {vdd} 74.05n 0 79n 0 79.05n {vdd} 82n {vdd} 82.05n 0 87n 0 87.05n {vdd}
++                    90n {vdd} 90.05n 0 95n 0 95.05n {vdd} 98n {vdd} 98.05n 0 103n 0 103.05n {vdd}
++                    106n {vdd} 106.05n 0 111n 0 111.05n {vdd} 114n {vdd} 114.05n 0 119n 0 119.05n {vdd}
++                    122n {vdd} 122.05n 0 127n 0)
 
 * ---------------------------------------------------------------------------
 * Trim code
@@ -55,7 +56,7 @@ save v(xchain.sensep) v(xchain.sensen) v(xchain.xpreamp.fp) v(xchain.xpreamp.fn)
 
 * first stop at the start of the offset search
 stop when time > 71n
-tran 1p 106n 0 2p
+tran 1p 127n 0 2p
 
 let vc = v(xchain.sensep) - v(xchain.sensen)
 let vf = v(xchain.xpreamp.fp) - v(xchain.xpreamp.fn)
@@ -185,14 +186,14 @@ let c_now = cmp_10
 let slope = 8e3
 let decision = 0
 while decision < 7
-  let t_alter  = 71n + 5n * decision
+  let t_alter  = 71n + 8n * decision
   let t_decide = t_alter + 3n
-  let t_read   = t_alter + 4.95n
+  let t_read   = t_alter + 7.95n
   let target = (lo_v + hi_v) / 2
   let i_next = i_now + (target - c_now) / slope
   alter ioffset dc = $&i_next
   delete all
-  let t_stop = t_alter + 5n
+  let t_stop = t_alter + 8n
   if decision < 6
     stop when time > $&t_stop
   end

@@ -58,6 +58,6 @@ XSWI   FP   AZ_IN FN  GND  sg13_lv_nmos  w=20u   l=0.13u  ng=4   $ 60 ohm agains
 * A resistor rather than a diode sets VREF, because an NMOS diode at the slow
 * corner sits too high for the PMOS-input comparator.
 XMT3   VREF IB   VDD  VDD  sg13_lv_pmos  w=5u    l=0.5u   ng=1   $ 20 uA
-XRVR   VREF GND  GND  rppd          w=1u    l=80u                $ 21 kohm, 0.42 V like the old output level
+XRVR   VREF GND  GND  rppd          w=1u    l=68u                $ 18 kohm, 0.36 V for a fast slow-corner decision
 
 .ends preamp
