@@ -13,33 +13,33 @@ Hogdub sense path: trim steps and offset on the whole analog chain
 * Clock
 * ---------------------------------------------------------------------------
 * As in the macro up to the first decision at 25 ns. Each judged step
-* (rising edges at 30, 46 and 62 ns) keeps its 5 ns to the deciding falling
-* edge, and the comparator is back in reset 2 ns after it, so that the
-* final level is read on a clean comparator input. From 71 ns the offset
-* search decides 3 ns after each change of the injected current and keeps
-* the full 5 ns of evaluation, which the slow corner needs.
+* (rising edges at 30, 49 and 68 ns) keeps its 5 ns to the deciding falling
+* edge. The comparator is then reset for 5 ns, so that its kickback has
+* decayed when the final level is read, just before the next falling edge.
+* The next code is set at that edge and has 7 ns to settle. From 82 ns the
+* offset search decides 3 ns after each change of the injected current and
+* keeps the full 5 ns of evaluation, which the slow corner needs.
 vclk     clk_in 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd}
 +                    25n {vdd} 25.05n 0 30n 0 30.05n {vdd}
-+                    35n {vdd} 35.05n 0 37n 0 37.05n {vdd} 41n {vdd} 41.05n 0 46n 0 46.05n {vdd}
-+                    51n {vdd} 51.05n 0 53n 0 53.05n {vdd} 57n {vdd} 57.05n 0 62n 0 62.05n {vdd}
-+                    67n {vdd} 67.05n 0 69n 0 69.05n {vdd}
-+                    74n {vdd} 74.05n 0 79n 0 79.05n {vdd} 82n {vdd} 82.05n 0 87n 0 87.05n {vdd}
-+                    90n {vdd} 90.05n 0 95n 0 95.05n {vdd} 98n {vdd} 98.05n 0 103n 0 103.05n {vdd}
-+                    106n {vdd} 106.05n 0 111n 0 111.05n {vdd} 114n {vdd} 114.05n 0 119n 0 119.05n {vdd}
-+                    122n {vdd} 122.05n 0 127n 0)
++                    35n {vdd} 35.05n 0 37n 0 37.05n {vdd} 42n {vdd} 42.05n 0 49n 0 49.05n {vdd}
++                    54n {vdd} 54.05n 0 56n 0 56.05n {vdd} 61n {vdd} 61.05n 0 68n 0 68.05n {vdd}
++                    73n {vdd} 73.05n 0 75n 0 75.05n {vdd} 80n {vdd} 80.05n 0 82n 0 82.05n {vdd}
++                    85n {vdd} 85.05n 0 90n 0 90.05n {vdd} 93n {vdd} 93.05n 0 98n 0 98.05n {vdd}
++                    101n {vdd} 101.05n 0 106n 0 106.05n {vdd} 109n {vdd} 109.05n 0 114n 0 114.05n {vdd}
++                    117n {vdd} 117.05n 0 122n 0 122.05n {vdd} 125n {vdd} 125.05n 0 130n 0)
 
 * ---------------------------------------------------------------------------
 * Trim code
 * ---------------------------------------------------------------------------
 * Codes change 0.1 ns after the clock edge, as the logic's outputs do:
-* 10000, 11000 at 30 ns, 10000 at 39 ns, 01000 at 46 ns, 01111 at 55 ns and
-* 10000 at 62 ns.
-vcode4   code4_in 0 pwl(0 0 1n {vdd} 46.1n {vdd} 46.18n 0 62.1n 0 62.18n {vdd})
-vcode3   code3_in 0 pwl(0 0 30.1n 0 30.18n {vdd} 39.1n {vdd} 39.18n 0
-+                       46.1n 0 46.18n {vdd} 62.1n {vdd} 62.18n 0)
-vcode2   code2_in 0 pwl(0 0 55.1n 0 55.18n {vdd} 62.1n {vdd} 62.18n 0)
-vcode1   code1_in 0 pwl(0 0 55.1n 0 55.18n {vdd} 62.1n {vdd} 62.18n 0)
-vcode0   code0_in 0 pwl(0 0 55.1n 0 55.18n {vdd} 62.1n {vdd} 62.18n 0)
+* 10000, 11000 at 30 ns, 10000 at 42 ns, 01000 at 49 ns, 01111 at 61 ns and
+* 10000 at 68 ns.
+vcode4   code4_in 0 pwl(0 0 1n {vdd} 49.1n {vdd} 49.18n 0 68.1n 0 68.18n {vdd})
+vcode3   code3_in 0 pwl(0 0 30.1n 0 30.18n {vdd} 42.1n {vdd} 42.18n 0
++                       49.1n 0 49.18n {vdd} 68.1n {vdd} 68.18n 0)
+vcode2   code2_in 0 pwl(0 0 61.1n 0 61.18n {vdd} 68.1n {vdd} 68.18n 0)
+vcode1   code1_in 0 pwl(0 0 61.1n 0 61.18n {vdd} 68.1n {vdd} 68.18n 0)
+vcode0   code0_in 0 pwl(0 0 61.1n 0 61.18n {vdd} 68.1n {vdd} 68.18n 0)
 
 * ---------------------------------------------------------------------------
 * Offset search stimulus
@@ -55,8 +55,8 @@ save v(xchain.sensep) v(xchain.sensen) v(xchain.xpreamp.fp) v(xchain.xpreamp.fn)
 + v(xchain.xcore.ip) v(xchain.xcore.in) v(xchain.xcore.qp) v(xchain.xcore.qn)
 
 * first stop at the start of the offset search
-stop when time > 71n
-tran 1p 127n 0 2p
+stop when time > 82n
+tran 1p 130n 0 2p
 
 let vc = v(xchain.sensep) - v(xchain.sensen)
 let vf = v(xchain.xpreamp.fp) - v(xchain.xpreamp.fn)
@@ -68,14 +68,14 @@ let vcm = (v(xchain.xpreamp.outp) + v(xchain.xpreamp.outn)) / 2
 * Settled levels of 11000, 01000 and 10000
 * ---------------------------------------------------------------------------
 * The filtered input and the phase are read while the comparator decides,
-* the comparator input 1.5 ns into the following reset.
-meas tran in_11 avg vf  from=36n   to=37n
-meas tran in_01 avg vf  from=52n   to=53n
-meas tran in_10 avg vf  from=68n   to=69n
-meas tran cmp_11 avg vc from=38.5n to=39n
-meas tran cmp_01 avg vc from=54.5n to=55n
-meas tran cmp_10 avg vc from=70.5n to=71n
-meas tran cm_10 avg vcm from=68n   to=69n
+* the comparator input at the end of the following reset.
+meas tran in_11 avg vf  from=36n     to=37n
+meas tran in_01 avg vf  from=55n     to=56n
+meas tran in_10 avg vf  from=74n     to=75n
+meas tran cmp_11 avg vc from=41.7n   to=41.95n
+meas tran cmp_01 avg vc from=60.7n   to=60.95n
+meas tran cmp_10 avg vc from=79.7n   to=79.95n
+meas tran cm_10 avg vcm from=74n     to=75n
 
 * I-Q phase of the fundamental over ten VCO periods
 let phase_11 = 0
@@ -85,7 +85,7 @@ while window < 2
   if window eq 0
     let w_start = 36n
   else
-    let w_start = 52n
+    let w_start = 55n
   end
   meas tran t_first when vi=0 rise=1 from=$&w_start
   meas tran t_last when vi=0 rise=11 from=$&w_start
@@ -132,11 +132,11 @@ while step < 3
     let level = cmp_11
   end
   if step eq 1
-    let t_edge = 46n
+    let t_edge = 49n
     let level = cmp_01
   end
   if step eq 2
-    let t_edge = 62n
+    let t_edge = 68n
     let level = cmp_10
   end
   let t_decide = t_edge + 5n
@@ -185,8 +185,8 @@ let i_now = 0
 let c_now = cmp_10
 let slope = 8e3
 let decision = 0
-while decision < 7
-  let t_alter  = 71n + 8n * decision
+while decision < 6
+  let t_alter  = 82n + 8n * decision
   let t_decide = t_alter + 3n
   let t_read   = t_alter + 7.95n
   let target = (lo_v + hi_v) / 2
@@ -194,7 +194,7 @@ while decision < 7
   alter ioffset dc = $&i_next
   delete all
   let t_stop = t_alter + 8n
-  if decision < 6
+  if decision < 5
     stop when time > $&t_stop
   end
   resume

@@ -48,8 +48,8 @@ XRL2B  OUTP GND  GND  rppd          w=2u    l=43u
 * fall after AZ, so that the caps never take part of the input signal. The
 * short works against the filter resistors, so the held offset still keeps
 * about 3 % of the DC input at code 10000.
-XCCP   CP   OUTP      cap_cmim      w=11u   l=11u                $ 0.19 pF, 0.75 of the gain reaches the comparator
-XCCN   CN   OUTN      cap_cmim      w=11u   l=11u
+XCCP   CP   OUTP      cap_cmim      w=15u   l=15u                $ 0.36 pF, 0.85 of the gain reaches the comparator
+XCCN   CN   OUTN      cap_cmim      w=15u   l=15u
 XSWP   CP   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ small, little charge to inject
 XSWN   CN   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XSWI   FP   AZ_IN FN  GND  sg13_lv_nmos  w=20u   l=0.13u  ng=4   $ 60 ohm against 2.2 kohm, charge decays in the filter
