@@ -9,7 +9,7 @@
 * ---------------------------------------------------------------------------
 * The series resistors keep the tap above 1 kohm at 20 GHz, so DP and DN
 * carry the doubler output to the modulator. The stage 1 gates and their
-* Miller capacitance add about 0.1 pF to each cmim.
+* Miller capacitance add about 0.15 pF to each cmim.
 XRFP   INP  FP   GND  rppd          w=1u    l=4.1u               $ 1.12 kohm, 1.02 kohm at the fast corner
 XRFN   INN  FN   GND  rppd          w=1u    l=4.1u
 XCFP   FP   GND       cap_cmim      w=11u   l=11u                $ 0.19 pF, tau 0.45 ns with the gates
@@ -33,8 +33,8 @@ XRL1B  N1P  GND  GND  rppd          w=2u    l=22.4u
 * ---------------------------------------------------------------------------
 * Second stage
 * ---------------------------------------------------------------------------
-* Low loads keep the output pole near 0.6 ns, so a trim step settles within
-* the 5 ns before its decision.
+* Low loads keep the second stage fast enough for a trim step to settle
+* within the 5 ns before its decision.
 XM2A   OUTN N1P  S2   S2   sg13_lv_pmos  w=30u   l=0.2u   ng=6   $ small, little Miller load on stage 1
 XM2B   OUTP N1M  S2   S2   sg13_lv_pmos  w=30u   l=0.2u   ng=6
 XRL2A  OUTN GND  GND  rppd          w=2u    l=43u                $ 5.6 kohm, 0.45 V output level
@@ -48,7 +48,7 @@ XRL2B  OUTP GND  GND  rppd          w=2u    l=43u
 * fall after AZ, so that the caps never take part of the input signal. The
 * short works against the filter resistors, so the held offset still keeps
 * about 3 % of the DC input at code 10000.
-XCCP   CP   OUTP      cap_cmim      w=15u   l=15u                $ 0.36 pF, 0.85 of the gain reaches the comparator
+XCCP   CP   OUTP      cap_cmim      w=15u   l=15u                $ 0.36 pF, large against the comparator gates
 XCCN   CN   OUTN      cap_cmim      w=15u   l=15u
 XSWP   CP   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ small, little charge to inject
 XSWN   CN   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1
@@ -58,6 +58,6 @@ XSWI   FP   AZ_IN FN  GND  sg13_lv_nmos  w=20u   l=0.13u  ng=4   $ 60 ohm agains
 * A resistor rather than a diode sets VREF, because an NMOS diode at the slow
 * corner sits too high for the PMOS-input comparator.
 XMT3   VREF IB   VDD  VDD  sg13_lv_pmos  w=5u    l=0.5u   ng=1   $ 20 uA
-XRVR   VREF GND  GND  rppd          w=1u    l=68u                $ 18 kohm, 0.36 V for a fast slow-corner decision
+XRVR   VREF GND  GND  rppd          w=1u    l=68u                $ 18 kohm, 0.36 V, quick decisions at the slow corner
 
 .ends preamp
