@@ -47,7 +47,7 @@ XRL2B  OUTP GND  GND  rppd          w=2u    l=43u
 * comparator side held at VREF. AZ_IN shorts the filtered inputs and must
 * fall after AZ, so that the caps never take part of the input signal. The
 * short works against the filter resistors, so the held offset still keeps
-* about 3 % of the DC input at code 10000.
+* 2 to 4 % of the DC input at code 10000.
 XCCP   CP   OUTP      cap_cmim      w=15u   l=15u                $ 0.36 pF, large against the comparator gates
 XCCN   CN   OUTN      cap_cmim      w=15u   l=15u
 XSWP   CP   AZ   VREF GND  sg13_lv_nmos  w=1u    l=0.13u  ng=1   $ small, little charge to inject
