@@ -2,10 +2,9 @@
 * chain.inc    Analog chain with bench-driven trim code
 * ---------------------------------------------------------------------------
 
-* The deck drives code4_in to code0_in and clk_in. The auto-zero ends at
-* az_end, just after the clock edge at 20 ns, as in the whole macro.
-
-.param az_end = 20.15n
+* The deck drives code4_in to code0_in and clk_in. The sense path stays in
+* auto-zero with its comparator in reset, so that no release disturbs a
+* phase reading. A deck that needs the release alters vaz.
 
 xtrim4   trim4 code4_in vdd 0 sg13g2_buf_1
 xtrim3   trim3 code3_in vdd 0 sg13g2_buf_1
@@ -13,7 +12,7 @@ xtrim2   trim2 code2_in vdd 0 sg13g2_buf_1
 xtrim1   trim1 code1_in vdd 0 sg13g2_buf_1
 xtrim0   trim0 code0_in vdd 0 sg13g2_buf_1
 rclk     clk_in clk 50
-vaz      az_in 0 pwl(0 0 1n {vdd} {az_end} {vdd} {az_end+80p} 0)
+vaz      az_in 0 pwl(0 0 1n {vdd})
 xaz      az az_in vdd 0 sg13g2_buf_1
 
 * baseband static

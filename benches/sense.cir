@@ -54,6 +54,11 @@ save v(xchain.sensep) v(xchain.sensen) v(xchain.xpreamp.fp) v(xchain.xpreamp.fn)
 + v(xchain.xpreamp.outp) v(xchain.xpreamp.outn) v(cmp)
 + v(xchain.xcore.ip) v(xchain.xcore.in) v(xchain.xcore.qp) v(xchain.xcore.qn)
 
+* auto-zero released just after the clock edge at 20 ns, as in the macro
+let az_end = 20.15n
+let az_low = az_end + 80p
+alter @vaz[pwl] = [ 0 0 1n $&vsup $&az_end $&vsup $&az_low 0 ]
+
 * first stop at the start of the offset search
 stop when time > 82n
 tran 1p 130n 0 2p
