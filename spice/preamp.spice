@@ -50,7 +50,7 @@ XRL2B  OUTP GND  GND  rppd          w=2u    l=43u
 * 2 to 4 % of the DC input at code 10000.
 XCCP   CP   OUTP      cap_cmim      w=15u   l=15u                $ 0.36 pF, large against the comparator gates
 XCCN   CN   OUTN      cap_cmim      w=15u   l=15u
-XSWP   CP   AZ   VREF GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1   $ tracks the output within the slow-corner reset
+XSWP   CP   AZ   VREF GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1   $ caps follow the output before release at slow
 XSWN   CN   AZ   VREF GND  sg13_lv_nmos  w=4u    l=0.13u  ng=1
 XSWI   FP   AZ_IN FN  GND  sg13_lv_nmos  w=20u   l=0.13u  ng=4   $ 60 ohm against 2.2 kohm, charge decays in the filter
 
