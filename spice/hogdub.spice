@@ -50,9 +50,9 @@ cwsn    SENSEN GND 3f
 xanalog VCC VDD GND VTUNE IB_VCO IB_SPL IB_BUF IB_PRE CLK AZ
 +       TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BBP BBN OUTP OUTN CMP      hogdub_analog
 
-* The search and the auto-zero phase run in Icarus through d_cosim. Its
-* thresholds sit at mid-supply with no dead band, because an unknown level
-* between them gives the flops a second edge.
+* The search and the auto-zero phase run in Icarus through d_cosim. The
+* bridge thresholds sit at mid-supply with no dead band, because an unknown
+* level between them gives the flops a second edge.
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"] delay=100p
 .model to_logic  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=80p t_fall=80p)
