@@ -13,7 +13,7 @@ Hogdub spurs: VCO, core and buffer at code 10000 with a 500 MHz baseband
 .csparam bb_start = {bb_start}
 
 * ---------------------------------------------------------------------------
-* Trim 10000 through kit cells, comparator idle
+* Trim 10000 through kit cells, sense path held in auto-zero
 * ---------------------------------------------------------------------------
 vcode_hi code_hi 0 pwl(0 0 1n {vdd})
 xtrim4   trim4 code_hi vdd 0 sg13g2_buf_1
@@ -23,6 +23,8 @@ xtrim1   trim1 0       vdd 0 sg13g2_buf_1
 xtrim0   trim0 0       vdd 0 sg13g2_buf_1
 vclk     clk_in 0 pwl(0 0 1n {vdd})
 rclk     clk_in clk 50
+vaz      az_in 0 pwl(0 0 1n {vdd})
+xaz      az az_in vdd 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------------------
 * Baseband through 50 ohm, static until bb_start
@@ -32,7 +34,7 @@ vbbn     bbn_in 0 pulse(0 {vdd} {bb_start} 50p 50p {half-50p} {2*half})
 rbbp     bbp_in bbp 50
 rbbn     bbn_in bbn 50
 
-xchain   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk
+xchain   vcc vdd 0 vtune ib_vco ib_spl ib_buf ib_pre clk az
 +        trim4 trim3 trim2 trim1 trim0 bbp bbn outp outn cmp hogdub_analog
 ccmp     cmp 0 5f
 
