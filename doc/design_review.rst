@@ -12,9 +12,10 @@ Hogdub design review
 The Hogdub architecture was reviewed against the Hogdub specification
 before any circuit was designed. Each finding below was shown by a worked
 case, fixed in the architecture, and is covered by the bench row or run
-named. The status column gives the state of the schematics at the tt, slow
-and fast corners. Figures come from the sign-off run that ``make test``
-makes, on the schematics with estimated wire loads.
+named. The status column gives the state of the first whole circuit's
+schematics at the tt, slow and fast corners, from the sign-off run that
+``make test`` made on it with estimated wire loads. Section 3 gives the
+state of the circuit as it now stands, with the core drawn and extracted.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -156,3 +157,158 @@ with their state.
        errors from those runs.
      - Holds for the plan. The model bench is not built yet, and its
        entry in signoff/pending carries this rule.
+
+3. Review of the first whole circuit
+====================================
+
+The first whole circuit was reviewed from its netlists and from the
+waveforms of one sign-off run, and its top and tune benches were run at
+five crossings of the corners. The findings and the runs that now cover
+them are listed in the following table. Figures marked extracted come from
+the drawn core's extraction with the other blocks as schematics, and
+figures marked schematic from the schematics alone. The crossing figures
+come from ``make crossings`` (``signoff sim signoff/crossings/crossings.toml``),
+outside CI, on the extracted core.
+
+.. list-table:: Findings on the first whole circuit
+   :header-rows: 1
+   :widths: 5 30 7 26 14 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - The doubler's DC null sat at +0.95 to +1.07 deg of I-Q error.
+     - high
+     - A lag of the gate-driven Q path inside the devices gives about half
+       of the gap and the 20 GHz voltage on DP/DN the rest, while the
+       common modes cancel. 6.3 ohm rppd in series with each doubler
+       source gives the I drive a matching lag.
+     - trim.dc_null_deg
+     - Met at the corners: -0.22, -0.19 and -0.27 deg (tt, slow, fast,
+       extracted). At the crossings -0.33 (slow-hot), -0.54 (fast-cold),
+       -0.24 (fast-hot, low supply), +0.10 (ss, bcs passives) and -0.64 deg
+       (ff, wcs passives), so three crossings miss the ±0.3 deg aim.
+   * - W2
+     - The doubler ran as a small-signal multiplier with 20 mV at DP/DN.
+     - high
+     - Operating point worked out in the Hogdub doubler operating point.
+       Stiffer splitter and replica for larger swings, and buffer gain.
+     - trim.dp_20g_mv, top.pout_dbm
+     - DP/DN at 25.6 to 28.8 mV (schematic) and 17.6 to 20.5 mV
+       (extracted) against the 40 mV aimed at, missed after three recorded
+       attempts. The output meets -15 dBm at slow, see section 1 of the
+       README.
+   * - W3
+     - The sense low-pass put about 300 ohm on DP and DN at 20 GHz.
+     - medium
+     - 1.12 kohm series rppd, 0.19 pF cmim, input pair cut to 40/0.2 um.
+     - trim.dp_20g_mv with and without the preamp; sense .noise
+     - Tap 1.12, 1.22 and 1.02 kohm at 20 GHz (tt, slow, fast). DP/DN
+       22.22 mV with the preamp and 22.91 mV without it at tt (schematic,
+       the run without it from a scratch copy). Noise at fast 0.216 mV rms
+       input-referred from .noise, 0.90 deg at 3 sigma with the auto-zero's
+       hold time, against 0.5 deg budgeted. That figure is an estimate
+       without the comparator's own noise.
+   * - W4
+     - The output missed -18 dBm at the slow-hot crossing.
+     - high
+     - Buffer with cross-coupled caps on both stages and 90 ohm loads.
+     - row output_power_slow_hot (spurs at slow, 85 C), top at slow-hot
+     - -14.6 dBm on the schematic (top), but -20.0 dBm from the top bench
+       and -19.2 dBm from the spurs bench on the extracted core, where
+       DP/DN fall to 14.5 mV. Missed, and listed in signoff/pending.
+   * - W5
+     - Thin margins ahead of extraction.
+     - high
+     - Larger trim units, smaller fixed I capacitor, tuning centre moved.
+     - trim and tune
+     - Span 17.1 to 19.2 deg on the extracted core, met. Largest step
+       0.98 to 1.25 deg, missed after three recorded attempts (doc
+       failures, 5.6). tune_high 20.78 GHz at slow-hot. Power 41.8 mW at
+       tt.
+   * - W6
+     - Settling was judged on a one-LSB step from a stand-in.
+     - medium
+     - The sense bench runs VCO, core and sense path, steps 10000 to 11000,
+       10000 to 01000 and 01111 to 10000 through kit cells, and judges a
+       quarter LSB at the comparator input with the LSB and k of the same
+       run.
+     - sense.settle_ns
+     - 4.36 and 3.50 ns at tt and fast (extracted). At slow and at the
+       slow-hot crossing the step from 01111 to 10000 ends 6.8 mV from its
+       final level against a quarter LSB of 3.3 mV, so the row is missed
+       there and listed in signoff/pending.
+   * - W7
+     - Spurs and suppression were only known on matched devices.
+     - high
+     - Bench spurs with ten fixed-seed samples at each corner, rows
+       spurs_feed10, spurs_spur30 and spurs_suppression.
+     - the rows above
+     - Suppression (28.3 dB at worst) and the 30 GHz spur (32.7 dB at
+       worst) are met on every seed at tt, slow and fast (extracted). The
+       10 GHz feedthrough falls to 12.9 to 34.6 dB, under 25 dB on 27 of
+       30 samples, after three recorded attempts (doc failures, 6.1).
+       signoff run takes the samples at tt alone, so slow and fast were
+       run outside CI. Listed in signoff/pending.
+   * - W8
+     - The README put the 500 MHz lines down to the modulator's gate
+       capacitance.
+     - low
+     - A spurs run with the VCO stopped (IB_VCO = 0) at tt.
+     - that run
+     - With the carrier stopped the lines are at -64 dBm at 0.5 GHz and
+       below -94 dBm near 20 GHz, against -26 to -45 dBm with it, so they
+       come with the carrier. The claim is dropped.
+   * - W9
+     - The sense offset broke the residual budget.
+     - high
+     - Output-stored auto-zero of the preamp while RST_N is low, released
+       by rtl/cal_az.sv on the first rising clock edge after reset.
+     - sense.offset_deg over ten samples at tt
+     - 0.72 deg at 3 sigma over ten samples at tt (extracted, sign-off
+       run), within the 0.8 deg aim and the 3 deg row.
+
+3.1 Review of the revised budgets
+---------------------------------
+
+The revised budgets were read once more, and the five faults found are
+listed in the following table with their state.
+
+.. list-table:: Findings on the revised budgets
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+   * - V1
+     - Switching drive does not fit the slow tank.
+     - The operating point is set from a worked table.
+     - The table is in the Hogdub doubler operating point. The gate swing
+       stays under the overdrive at every corner (c 0.11 to 0.12 V).
+   * - V2
+     - Switching moves the DC null at fast.
+     - Null held at fast, or c/Vov levelled.
+     - The quad is not switched, and the null is -0.27 deg at fast on the
+       extracted core.
+   * - V3
+     - A 1 kohm tap against noise and settling.
+     - Filter sized for both.
+     - The filter time constant is 0.45 ns with the gates. Settling is met
+       at tt and fast but not at slow (see W6). The noise estimate is 0.90 deg at 3 sigma at fast,
+       over the 0.5 deg budgeted.
+   * - V4
+     - The output floors did not multiply to the limit.
+     - The product is stated, -15 dBm at slow and slow-hot on the
+       schematic.
+     - -14.6 dBm at slow-hot and -8.7 dBm at slow on the schematic.
+       On the extracted core -13.4 dBm at slow and -20.0 dBm at slow-hot.
+   * - V5
+     - Swapped decisions do not cancel an offset.
+     - Auto-zero while RST_N is low.
+     - Built, see W9.

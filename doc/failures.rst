@@ -7,7 +7,8 @@ Hogdub design failures
 ========================
 
 Each failure below was met in simulation of the schematics at the typical
-corner unless a corner is named. Each note gives the cause and the fix.
+corner unless a corner or the drawn core is named. Each note gives the
+cause and the fix, or the best figure reached where no fix was found.
 
 1. VCO
 ======
@@ -190,3 +191,142 @@ corner unless a corner is named. Each note gives the cause and the fix.
    Emitter and base resistance degenerate small devices, so the first
    buffer had a gain of 1.2 at 20 GHz. The pre-stage is now Nx=3 with
    210 ohm loads and the output pair Nx=6.
+
+4.8 Auto-zero residue with an auxiliary pair
+   An auxiliary input pair, diode-connected during auto-zero, left
+   Vos/(1 + gm·R), 0.16 to 0.62 mV, in scratch runs. The output offset is now
+   stored on two 0.36 pF coupling caps between the preamp and the
+   comparator.
+
+4.9 Output still drifting at release
+   With 11 kohm second-stage loads the output time constant behind the
+   coupling caps was about 4 ns, so every trim step read 10 ns of settling.
+   The loads are 5.6 kohm, the input pair smaller and the filter cmim
+   smaller.
+
+4.10 Input short too weak
+   A 2 um input short stored 5 % of the code 10000 input as offset. It is
+   20 um wide, which leaves 2.1 to 4.3 % over the corners.
+
+4.11 Comparator reference at the slow corner
+   An NMOS diode set the comparator side of the coupling caps too high at
+   slow, so the PMOS-input comparator never decided 0 with 2 ns
+   evaluations. An rppd sets it at 0.36 V, and the bench evaluates for the
+   whole 5 ns.
+
+4.12 Kickback in the settled level
+   A final level read 1.5 ns after the comparator's reset still held up to
+   5 mV of kickback through the floating comparator inputs, so settling
+   read 10 ns at slow. The sense bench reads it 5 ns after reset.
+
+4.13 Release of the auto-zero in the chain benches
+   Releasing the auto-zero at 20 ns in the shared chain fixture disturbed
+   the trim bench's code 2 reading (largest step 0.86 deg). The chain
+   fixture holds the auto-zero, and the sense bench releases it itself.
+
+4.14 Slow coupling-cap switches
+   1 um switches on the 0.36 pF coupling caps did not settle at slow and
+   left -0.42 deg of offset on nominal devices. They are 4 um wide.
+
+4.15 Offset sigma above its aim
+   Ten mismatch samples at tt give 0.96 deg at 3 sigma, taken with the 1 um
+   switches of 4.14, against an aim of 0.8 deg. The comparator offset over
+   a preamp gain of 16 dominates. More preamp gain costs settling at slow.
+   The samples were not run again with the 4 um switches.
+
+4.16 Buffer gain at 85 C
+   The gain from DP/DN to the load fell to 1.68 at the slow corner at 85 C,
+   which gave -18.95 dBm. Cross-coupled cap_cmim (8 fF) from each
+   pre-stage base to its own collector take the Miller current of Cbc off
+   MP/MN, and cross-coupled 65 fF from each output base to the output of
+   the same phase restore the gain with a loop gain of about 0.4 at fast.
+   The output loads are 90 ohm. The schematic then gave -14.6 dBm at
+   slow-hot with 41.8 mW at tt. A larger positive-feedback cap moves the
+   pair toward a latch.
+
+4.17 Buffer shaped against 10 GHz
+   Smaller coupling caps, smaller input caps and RC emitter degeneration
+   each lowered the 10 GHz gain against the 20 GHz gain only by giving up
+   13 to 30 % of the 20 GHz gain, so none was kept. In a scratch .ac of
+   the buffer alone the ratio of the 10 and 20 GHz gains is 1.39 at tt.
+
+5. Drawn core
+=============
+
+5.1 Resistors not recognised
+   Magic writes the rppd body on 128/0 only, so EXTBlock drawn over the
+   resistor heads alone left each resistor as two shorted pieces.
+   layout/extblock.py grows EXTBlock over poly and body together.
+
+5.2 Rule faults of the first drawing
+   Small via pads broke the minimum metal area on Metal2 to Metal4, the
+   quads lay more than 20 um from a substrate tie (LU.b), TopMetal1 pads
+   were 1.26 um wide against 1.64 um, and the collector bar left a
+   TopMetal1 notch. Via pads are 0.4 um, a tap row runs under the quad
+   ground trunk, and the pads and bar were enlarged.
+
+5.3 Series resistors under the rppd minimum
+   The 12 ohm source resistors of 2.8 were drawn 0.4 um long, under the
+   0.5 um minimum of rppd. They are 32/0.5 um.
+
+5.4 Trim span lost to wiring
+   The first drawing of the schematic sizes gave 12.4 deg of span at tt and
+   11.5 deg at slow on the extracted core. The trim nodes carry 2.3 to
+   15 fF of wiring each and the I nodes about 15 fF. The units were raised
+   from 2.3 to 3 um and the I capacitor lowered from 9.3 to 7.2 um, which
+   gives 17.1 to 19.2 deg.
+
+5.5 DC null moved by the drawn source trunks
+   The drawn source trunks add about 14 fF to each doubler source, which
+   moved the null to -0.8 deg. The series resistors were halved to 6.3 ohm,
+   which gives -0.19 to -0.27 deg.
+
+5.6 Largest trim step on the extracted core
+   The largest step is 0.98 to 1.25 deg against 0.75 deg. The step falls
+   threefold across the codes, because the larger bank spans a wider part
+   of the loaded I node's atan curve, and bits 0 to 2 lose more of their
+   weight to their wiring than bit 3, which raises the step from code 7 to
+   8. Three units and resistor sizes were tried (2.9 and 3 um units, 6.5
+   and 6.3 ohm), and scratch runs over units of 2.3 to 3.6 um, I capacitors
+   of 4 to 12 um, I resistors of 29 to 58 ohm and switches one to four
+   times wider kept the ratio of largest to smallest step between 3 and 4.
+   A complementary bank on the Q node, switched by the inverted code, is
+   the fix, and it is not built.
+
+5.7 Output at 85 C on the extracted core
+   The top bench at the slow corner at 85 C gives -20.0 dBm on the
+   extracted core, against -14.6 dBm on the schematic. The drawn core's
+   loads cut the DP/DN amplitude there from 21 to 14.5 mV, and the gain to
+   the load is 2.2. The row stays open.
+
+5.8 Run time of the extracted core
+   Magic extracts every finger and every dummy as a device, 165 in all,
+   which made the trim bench 2.5 times slower. layout/merge.py folds
+   identical parallel fingers into one device with m. Summing them into one
+   device of ng fingers was tried first, and cut a 32-finger switch's off
+   capacitance from 32.2 to 25.5 fF, because the model then treats the
+   gate-edge junctions differently. With m the capacitance is unchanged.
+
+5.9 Diode split in two
+   The replica diode was drawn as two devices because the script passed
+   the total width as the finger width. Spare units in the top row were
+   left floating, which the MSB fault exposed. Both were fixed in the
+   script.
+
+6. Spurs under mismatch
+=======================
+
+6.1 10 GHz feedthrough with mismatch
+   On nominal devices the quads' symmetry puts the 10 GHz feedthrough 72 to
+   89 dB under the carrier on the schematic and 36 to 41 dB on the
+   extracted core. With mismatch it falls to 18 to 36 dB on the schematic,
+   under 25 dB on three of ten samples at tt, and to 15 to 35 dB on the
+   extracted core, under 25 dB on nine of ten. Runs with mismatch on the quads
+   alone gave 27 to 35 dB and with every mismatch but the quads 39 to
+   56 dB, so the doubler dominates. The kit draws an absolute sigma of
+   2 nm on each instance's gate length, 1.5 % at 0.13 um, besides
+   3.9 mV·um of threshold spread. A 20/0.26 um doubler gave 21 to 28 dB on
+   three samples with 7 dB less output, and a 15/0.2 um doubler 21.5 to
+   36 dB on ten samples with two under 25 dB and carrier suppression down
+   to 17.8 dB, so neither was kept. The buffer shaping of 4.17 gained
+   little. The row stays open.

@@ -210,8 +210,8 @@ def report(figures):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("command", choices=["tones", "suppression", "phase", "top", "trim", "spurs"])
-    parser.add_argument("file", help="wrdata file, or the run folder for 'top', 'trim' and 'spurs'")
+    parser.add_argument("command", choices=["tones", "suppression", "phase", "top", "trim", "span", "spurs"])
+    parser.add_argument("file", help="wrdata file, or the run folder for 'top', 'trim', 'span' and 'spurs'")
     parser.add_argument("--signal", default="outp-outn")
     parser.add_argument("--i", dest="in_phase", default="ip-in")
     parser.add_argument("--q", dest="quadrature", default="qp-qn")
@@ -223,8 +223,8 @@ def main(arguments=None):
     parser.add_argument("--high", type=float, default=22e9, help="highest carrier frequency searched")
     options = parser.parse_args(arguments)
     try:
-        if options.command in ("top", "trim", "spurs"):
-            report({"top": top, "trim": trim, "spurs": spurs}[options.command](Path(options.file)))
+        if options.command in ("top", "trim", "span", "spurs"):
+            report({"top": top, "trim": trim, "span": span, "spurs": spurs}[options.command](Path(options.file)))
             return 0
         if options.start is None or options.stop is None:
             raise WaveformError("--start and --stop are needed")
@@ -304,6 +304,25 @@ def spurs(folder):
     figures |= suppression(time, output, baseband_start * 1e-9, baseband_stop * 1e-9,
                            figures["carrier_ghz"] * 1e9, baseband)
     return figures
+
+
+def code_errors(folder, codes):
+    """Quadrature error of each held code window of a trim run, in the order held."""
+    start, hold, window = needed(printed_values(folder / "run.log"), ["code_from_ns", "code_hold_ns", "window_ns"],
+                                 folder / "run.log")
+    columns = read_waveforms(folder / "trim.txt")
+    time, in_phase, quadrature = columns["time"], signal(columns, "ip-in"), signal(columns, "qp-qn")
+    errors = []
+    for code in range(codes):
+        stop = (start + (code + 1) * hold) * 1e-9
+        errors.append(quadrature_error(time, in_phase, quadrature, stop - window * 1e-9, stop, 9e9, 11e9)["phase_error_deg"])
+    return errors
+
+
+def span(folder):
+    """Figures of the span bench: the quadrature error of the first and the last code held."""
+    first, last = code_errors(folder, 2)
+    return {"span_deg": abs(last - first), "phase_err_0_deg": first, "phase_err_31_deg": last}
 
 
 def trim(folder):

@@ -127,6 +127,14 @@ def test_trim_sweep():
     assert figures["err_code_16_deg"] == pytest.approx(errors[16], abs=0.05)
 
 
+def test_span_reads_the_first_two_windows():
+    errors = [-8.0 + 0.55 * code - 0.004 * code ** 2 for code in range(2)]
+    code, figures, _ = run("span", CASES / "trim_run")
+    assert code == 0
+    assert figures["span_deg"] == pytest.approx(errors[1] - errors[0], abs=0.06)
+    assert figures["phase_err_0_deg"] == pytest.approx(errors[0], abs=0.05)
+
+
 @pytest.mark.parametrize("levels, null", [([3.0, 1.0, -1.0, -3.0], 1.5), ([-2.0, -1.0, 3.0, 4.0], 1.25)])
 def test_dc_null_either_slope(levels, null):
     assert spectrum.dc_null([0.0, 1.0, 2.0, 3.0], levels) == pytest.approx(null)
@@ -152,11 +160,12 @@ def test_dc_null_needs_a_sign_change():
     (("trim", CASES / "top_run"), "prints no"),
     (("spurs", CASES / "top_run"), "no such waveform file"),
     (("spurs", CASES / "trim_run"), "prints no"),
+    (("span", CASES / "top_run"), "prints no"),
 ])
 def test_broken_input_fails(arguments, words):
-    if "--start" not in arguments and arguments[0] not in ("top", "trim", "spurs"):
+    if "--start" not in arguments and arguments[0] not in ("top", "trim", "span", "spurs"):
         arguments = (*arguments, "--start", "0")
-    if "--stop" not in arguments and arguments[0] not in ("top", "trim", "spurs"):
+    if "--stop" not in arguments and arguments[0] not in ("top", "trim", "span", "spurs"):
         arguments = (*arguments, "--stop", "1e-9")
     code, figures, error = run(*arguments)
     assert code == 1
