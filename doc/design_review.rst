@@ -120,9 +120,10 @@ state of the circuit as it now stands, with the core drawn and extracted.
      - Every top row at bb = 500 MHz in one run for each corner, short
        benches, faults on short benches.
      - time of one top run; time of CI
-     - One top run takes 6.9 minutes of CPU on one thread at tt, 44 %
-       over the 5 minutes planned for 100 ns. CI takes 11 to 14 minutes
-       on 8 cores. See README.
+     - On the first circuit one top run took 6.9 minutes of CPU on one
+       thread at tt, and CI 11 to 14 minutes on 8 cores. With the core
+       drawn and extracted, one top run takes 10.3 minutes and CI 31.7
+       minutes on 8 cores and 177 CPU-minutes. See README, section 4.
 
 2. Second review
 ================
@@ -219,7 +220,7 @@ outside CI, on the extracted core.
      - Buffer with cross-coupled caps on both stages and 90 ohm loads.
      - row output_power_slow_hot (spurs at slow, 85 C), top at slow-hot
      - -14.6 dBm on the schematic (top), but -20.0 dBm from the top bench
-       and -19.2 dBm from the spurs bench on the extracted core, where
+       and -18.9 dBm from the spurs bench on the extracted core, where
        DP/DN fall to 14.5 mV. Missed, and listed in signoff/pending.
    * - W5
      - Thin margins ahead of extraction.
@@ -227,7 +228,7 @@ outside CI, on the extracted core.
      - Larger trim units, smaller fixed I capacitor, tuning centre moved.
      - trim and tune
      - Span 17.1 to 19.2 deg on the extracted core, met. Largest step
-       0.98 to 1.25 deg, missed after three recorded attempts (doc
+       0.98 to 1.25 deg, missed after three recorded attempts (Hogdub design
        failures, 5.6). tune_high 20.78 GHz at slow-hot. Power 41.8 mW at
        tt.
    * - W6
@@ -251,7 +252,7 @@ outside CI, on the extracted core.
      - Suppression (28.3 dB at worst) and the 30 GHz spur (32.7 dB at
        worst) are met on every seed at tt, slow and fast (extracted). The
        10 GHz feedthrough falls to 12.9 to 34.6 dB, under 25 dB on 27 of
-       30 samples, after three recorded attempts (doc failures, 6.1).
+       30 samples, after three recorded attempts (Hogdub design failures, 6.1).
        signoff run takes the samples at tt alone, so slow and fast were
        run outside CI. Listed in signoff/pending.
    * - W8

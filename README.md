@@ -55,8 +55,8 @@ flops only on an edge.
 
 ## 1. Results
 
-The figures below come from one `signoff run` of each configuration (the
-run that `make test` makes) on a clean clone of the project, with the core
+The figures below come from the `signoff run` of each configuration (the
+run that `make test` makes, section 4) on a clean clone of the project, with the core
 drawn and extracted (capacitance only) and the other blocks as schematics
 with estimated wire loads. The top bench runs with a 500 MHz baseband, and
 each corner is one run. Rows marked own are the project's own, beside the
@@ -68,7 +68,7 @@ specification's.
 | Quadrature error before calibration (deg) | reported | -0.09 | -2.94 | 1.52 | top |
 | Trim code chosen | | 15 | 21 | 13 | top |
 | Output at 20 GHz into 50 ohm (dBm) | at least -18 | -8.7 | -13.4 | -7.4 | top |
-| Output at the slow corner and 85 C, code 10000 (dBm), own | at least -18 | | -19.2 | | spurs |
+| Output at the slow corner and 85 C, code 10000 (dBm), own | at least -18 | | -18.9 | | spurs |
 | 10 GHz feedthrough below carrier (dB) | at least 25 | 39.7 | 35.8 | 41.4 | top |
 | 30 GHz spur below carrier (dB) | at least 25 | 58.4 | 62.7 | 57.6 | top |
 | Carrier suppression, 500 MHz baseband (dB) | at least 20 | 56.2 | 57.8 | 53.8 | top |
@@ -93,9 +93,9 @@ of those rows.
 
 Four rows are missed and stand in `signoff/pending`, so the verdict of
 `signoff/hogdub.toml` is SIGNOFF OPEN. The output at the slow corner at
-85 C is -20.0 dBm on the extracted core, against -14.6 dBm on the
-schematic, because the drawn core's loads cut the doubler output there
-from 21 to 14.5 mV. The largest trim step is 1.0 to
+85 C is -18.9 dBm at code 10000 and -20.0 dBm after calibration on the
+extracted core, against -14.6 dBm on the schematic, because the drawn
+core's loads cut the doubler output there from 21 to 14.5 mV. The largest trim step is 1.0 to
 1.25 deg on the extracted core against 0.75 deg: the step falls threefold
 across the codes along the atan curve of the loaded I node, and the small
 bits lose part of their weight to their wiring. The sense path settles the
@@ -103,7 +103,7 @@ step from 01111 to 10000 only to 6.8 mV of its final level at the slow
 corner, against a quarter LSB of 3.3 mV. Under mismatch the 10 GHz
 feedthrough falls below 25 dB on most seeds, because the kit's 2 nm spread
 of each device's gate length leaks the 10 GHz drive through the doubler.
-`doc/failures.rst` gives each with its attempts.
+The Hogdub design failures (sections 4 to 6) give each with its attempts.
 
 The drawn core's own configuration, `signoff/core.toml`, passes: DRC with
 the kit's KLayout deck, netgen LVS, extraction and its trim span on the
@@ -116,9 +116,9 @@ is caught by LVS. The core covers 25,763 um2.
 The DC null sits within 0.3 deg of quadrature on the schematic at every
 corner and within 0.41 deg on the extracted core, after a 6.3 ohm resistor
 in series with each doubler source balanced the lag of the gate-driven
-path inside the devices. The Hogdub doubler operating point
-(`doc/operating_point.rst`) gives the operating point, the null runs and
-the drawn core's loads.
+path inside the devices. The Hogdub doubler operating point gives the
+operating point (section 1), the null runs (section 3) and the drawn
+core's loads (section 5).
 
 The trim sweep of the same run is shown below.
 
@@ -159,8 +159,9 @@ at code 10000 on nominal devices.
 | Follower least current over its mean | 0.29 | 0.15 | 0.15 | 0.14 | 0.30 |
 
 The slow-hot crossing is kept as the project's own output row on the
-spurs bench (the slow corner at 85 C, code 10000), which gives -19.2 dBm.
-The top bench gives -20.0 dBm there after calibration. The sense path misses its 5 ns there on the step from
+spurs bench (the slow corner at 85 C, code 10000), which gives -18.9 dBm
+in the sign-off run. The crossing run gives -19.2 dBm there, and the top
+bench -20.0 dBm after calibration. The sense path misses its 5 ns there on the step from
 01111 to 10000, which stands in `signoff/pending`, and the trim step is
 missed at every crossing, as at the corners.
 
@@ -219,4 +220,21 @@ Runs land in `build/`, one folder a target, with each deck, log and figure.
 
 ## 4. Run time
 
-RUNTIME
+One top run (96 ns of the whole circuit on the extracted core, with the
+logic in Icarus through d_cosim) took 10.3 minutes of CPU on one thread at
+tt (`signoff sim signoff/hogdub.toml top --corner tt --at bb=5e8 -j 1`,
+measured with the shell's `time` while CI ran beside it on the same
+machine). That is over the 5 minutes for 100 ns aimed at. The run is bound
+by the 2 ps largest step, which the 30 GHz spur and the I-Q phase at
+10 GHz need, by its 130 or so devices, most of them PSP MOS devices, and
+by the 240 wiring capacitors of the extraction. Magic's own extraction,
+with every finger and dummy a device, ran the trim bench 2.5 times slower
+than the schematic, which `layout/merge.py` undoes.
+
+`.ci/run` on a clean clone with an empty HOME and CI=true, with a copy of
+the shared folder beside it, took 31.7 minutes on 8 cores and 177
+CPU-minutes (`/usr/bin/time`), with one more top run sharing the machine
+for its first 14 minutes. The sense bench is the largest share: 13 runs of
+130 ns of the whole chain at 6 to 7 CPU-minutes each. An earlier run took
+209 CPU-minutes, before the drawn core's span row moved to a bench that
+holds codes 0 and 31 alone and the slow-hot output row to the spurs bench.
