@@ -47,23 +47,23 @@ define top_run
 	exit $$status
 endef
 
-typ: rtl
+typ: rtl layout extract
 	$(call top_run,--corner tt)
 
-corners: rtl
+corners: rtl layout extract
 	$(call top_run,--corner $(CORNERS) -j $(JOBS))
 	$(SIGNOFF) sim $(CONFIG) tune --corner $(CORNERS) -j $(JOBS) --out build/tune_corners
 
-mc: rtl
+mc: rtl layout extract
 	$(call top_run,--corner $(CORNERS) --samples $(SEEDS) -j $(JOBS))
 
-tune: rtl
+tune: rtl layout extract
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --out build/tune
 
 # Each block's shortest bench at the crossings of the corners, outside CI
 CROSSINGS ?= slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs
 
-crossings: rtl
+crossings: rtl layout extract
 	@mkdir -p build
 	$(SIGNOFF) sim signoff/crossings/crossings.toml startup trim carrier sense tune --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
