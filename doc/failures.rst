@@ -330,3 +330,18 @@ cause and the fix, or the best figure reached where no fix was found.
    36 dB on ten samples with two under 25 dB and carrier suppression down
    to 17.8 dB, so neither was kept. The buffer shaping of 4.17 gained
    little. The row stays open.
+
+7. Run time
+===========
+
+7.1 CI over its CPU budget
+   The first whole sign-off run with the core drawn took 209 CPU-minutes
+   against 200. The drawn core's span row now runs a bench that holds
+   codes 0 and 31 alone (about 1 CPU-minute a corner, against 5 for the
+   sweep), and the slow-hot output row the spurs bench (about 1 minute,
+   against 10 for a top run). The next run took 177 CPU-minutes.
+
+7.2 Longer time step in the sense bench
+   A 4 ps largest step in the sense bench, tried to shorten its 6 to 7
+   CPU-minutes a run, made it no faster, because the step is set by the
+   truncation error there. It was not kept.

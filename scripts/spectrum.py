@@ -327,15 +327,14 @@ def span(folder):
 
 def trim(folder):
     """Figures of the trim bench: the quadrature error and DP-DN DC of every code."""
+    errors = code_errors(folder, 32)
     start, hold, window = needed(printed_values(folder / "run.log"), ["code_from_ns", "code_hold_ns", "window_ns"],
                                  folder / "run.log")
     columns = read_waveforms(folder / "trim.txt")
-    time, in_phase, quadrature = columns["time"], signal(columns, "ip-in"), signal(columns, "qp-qn")
-    output = signal(columns, "dp-dn")
-    errors, levels = [], []
+    time, output = columns["time"], signal(columns, "dp-dn")
+    levels = []
     for code in range(32):
         stop = (start + (code + 1) * hold) * 1e-9
-        errors.append(quadrature_error(time, in_phase, quadrature, stop - window * 1e-9, stop, 9e9, 11e9)["phase_error_deg"])
         grid, samples = window_samples(time, output, stop - window * 1e-9, stop, 11e9)
         weights = blackman_harris(len(samples))
         levels.append(float(np.sum(weights * samples) / np.sum(weights)))
