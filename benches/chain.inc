@@ -6,10 +6,11 @@
 * auto-zero with its comparator in reset, so that no release disturbs a
 * phase reading. A deck that needs the release alters vaz.
 
-xtrim4   trim4 code4_in vdd 0 sg13g2_buf_1
-xtrim3   trim3 code3_in vdd 0 sg13g2_buf_1
-xtrim2   trim2 code2_in vdd 0 sg13g2_buf_1
-xtrim1   trim1 code1_in vdd 0 sg13g2_buf_1
+* the macro's drivers, scaled with the switch width of each bit
+xtrim4   trim4 code4_in vdd 0 sg13g2_buf_16
+xtrim3   trim3 code3_in vdd 0 sg13g2_buf_8
+xtrim2   trim2 code2_in vdd 0 sg13g2_buf_4
+xtrim1   trim1 code1_in vdd 0 sg13g2_buf_2
 xtrim0   trim0 code0_in vdd 0 sg13g2_buf_1
 rclk     clk_in clk 50
 vaz      az_in 0 pwl(0 0 1n {vdd})

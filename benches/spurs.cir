@@ -16,10 +16,10 @@ Hogdub spurs: VCO, core and buffer at code 10000 with a 500 MHz baseband
 * Trim 10000 through kit cells, sense path held in auto-zero
 * ---------------------------------------------------------------------------
 vcode_hi code_hi 0 pwl(0 0 1n {vdd})
-xtrim4   trim4 code_hi vdd 0 sg13g2_buf_1
-xtrim3   trim3 0       vdd 0 sg13g2_buf_1
-xtrim2   trim2 0       vdd 0 sg13g2_buf_1
-xtrim1   trim1 0       vdd 0 sg13g2_buf_1
+xtrim4   trim4 code_hi vdd 0 sg13g2_buf_16
+xtrim3   trim3 0       vdd 0 sg13g2_buf_8
+xtrim2   trim2 0       vdd 0 sg13g2_buf_4
+xtrim1   trim1 0       vdd 0 sg13g2_buf_2
 xtrim0   trim0 0       vdd 0 sg13g2_buf_1
 vclk     clk_in 0 pwl(0 0 1n {vdd})
 rclk     clk_in clk 50

@@ -64,11 +64,15 @@ alogic_out [t4_d t3_d t2_d t1_d t0_d done_d az_n_d]
 +          [CODE4 CODE3 CODE2 CODE1 CODE0 DONE_L AZ_NL]          to_analog
 
 * trim drivers
-xdrive4 TRIM4 CODE4  VDD GND sg13g2_buf_1
-xdrive3 TRIM3 CODE3  VDD GND sg13g2_buf_1
-xdrive2 TRIM2 CODE2  VDD GND sg13g2_buf_1
-xdrive1 TRIM1 CODE1  VDD GND sg13g2_buf_1
-xdrive0 TRIM0 CODE0  VDD GND sg13g2_buf_1
+* Each driver is scaled with the switch width of its bit, so the five edges
+* land together. With buf_1 on every bit, the step from 01111 to 10000
+* glitched the filtered DC term by 13 mV at the slow corner, and the preamp
+* had not shed it by the decision; with these drivers the glitch is 1.6 mV.
+xdrive4 TRIM4 CODE4  VDD GND sg13g2_buf_16                       $ 96 um of switch gate on both banks
+xdrive3 TRIM3 CODE3  VDD GND sg13g2_buf_8                        $ 48 um
+xdrive2 TRIM2 CODE2  VDD GND sg13g2_buf_4                        $ 24 um
+xdrive1 TRIM1 CODE1  VDD GND sg13g2_buf_2                        $ 12 um
+xdrive0 TRIM0 CODE0  VDD GND sg13g2_buf_1                        $ 6 um
 xdone   DONE  DONE_L VDD GND sg13g2_buf_1
 xaz     AZ    AZ_NL  VDD GND sg13g2_inv_1
 
