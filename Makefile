@@ -15,7 +15,7 @@ SEEDS   ?= 20
 CORNERS ?= tt,slow,fast
 BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
 
-.PHONY: all rtl typ corners mc tune crossings test unit deps signoff layout extract core cal sta clean
+.PHONY: all rtl typ corners mc mc-table tune crossings test unit deps signoff layout extract core cal sta clean
 
 all: rtl
 
@@ -56,6 +56,10 @@ corners: rtl layout extract
 
 mc: rtl layout extract
 	$(call top_run,--corner $(CORNERS) --samples $(SEEDS) -j $(JOBS))
+
+# Each seed's code, residual, output and spurs from the last make mc
+mc-table:
+	$(PYTHON) scripts/mc_table.py build/mc | tee build/mc.md
 
 tune: rtl layout extract
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt --out build/tune

@@ -313,6 +313,19 @@ cause and the fix, or the best figure reached where no fix was found.
    left floating, which the MSB fault exposed. Both were fixed in the
    script.
 
+4.18 Trim glitch from unequal drivers
+   On the extracted core the step from 01111 to 10000 read 10 ns of
+   settling at the slow corner and at slow-hot: it ended 6.8 mV from its
+   final level at the comparator input against a quarter LSB of 3.3 mV.
+   The filtered DC term glitched by 13 mV for about 1 ns after the step,
+   and the preamp's output, 230 mV from its final level at the peak, had
+   not shed it by the decision. Each bit was driven by a buf_1 into loads
+   from 6 to 96 um of switch gate. Drivers scaled with the loads (buf_1 to
+   buf_16) cut the glitch to 1.6 mV (scratch run at slow), and the sense
+   bench then gives 4.09 ns at slow and 4.22 ns at slow-hot, where the
+   step from 10000 to 11000 is the slowest. The row settling_slow_hot
+   keeps the crossing.
+
 6. Spurs under mismatch
 =======================
 

@@ -196,6 +196,7 @@ The make targets are listed in the following table.
 | `make typ` | whole circuit at tt, calibration then carrier; `BB=500M` modulates from 80 ns |
 | `make corners` | top and tune benches at tt, slow and fast |
 | `make mc SEEDS=20` | top bench over that many mismatch seeds at each corner |
+| `make mc-table` | each seed's code, residual, output and spurs from the last `make mc`, into `build/mc.md` |
 | `make crossings` | each block's shortest bench at the five crossings |
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make extract` | extracts the drawn core and merges its identical fingers into `build/layout/core.spice` |
