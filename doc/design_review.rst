@@ -239,10 +239,13 @@ outside CI, on the extracted core.
        quarter LSB at the comparator input with the LSB and k of the same
        run.
      - sense.settle_ns
-     - 4.36 and 3.50 ns at tt and fast (extracted). At slow and at the
-       slow-hot crossing the step from 01111 to 10000 ends 6.8 mV from its
-       final level against a quarter LSB of 3.3 mV, so the row is missed
-       there and listed in signoff/pending.
+     - Met after a second fix: with one buf_1 driver on every bit, the
+       step from 01111 to 10000 glitched the filtered DC term by 13 mV at
+       slow, and settling read 10 ns at slow and slow-hot (extracted). The
+       drivers now scale with their switch loads (Hogdub design failures,
+       4.18). 3.69, 4.09 and 3.26 ns at tt, slow and fast, and 4.22 ns at
+       slow-hot (extracted, signoff sim of the sense bench without samples),
+       which the row settling_slow_hot keeps.
    * - W7
      - Spurs and suppression were only known on matched devices.
      - high
@@ -301,7 +304,7 @@ listed in the following table with their state.
      - A 1 kohm tap against noise and settling.
      - Filter sized for both.
      - The filter time constant is 0.45 ns with the gates. Settling is met
-       at tt and fast but not at slow (see W6). The noise estimate is 0.90 deg at 3 sigma at fast,
+       at every corner and at slow-hot (see W6). The noise estimate is 0.90 deg at 3 sigma at fast,
        over the 0.5 deg budgeted.
    * - V4
      - The output floors did not multiply to the limit.
