@@ -69,7 +69,7 @@ CROSSINGS ?= slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs
 
 crossings: rtl layout extract
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/crossings/crossings.toml startup trim carrier sense tune --corner $(CROSSINGS) \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml startup trim carrier settle tune --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # ---------------------------------------------------------------------------

@@ -142,7 +142,11 @@ fast corner at -20 C (fast-cold), the fast corner at 85 C with both
 supplies at their minimum (fast-hot-low), ss devices with bcs passives and
 slow supplies and temperature, and ff devices with wcs passives and fast
 supplies and temperature. The output and spurs are those of the spurs bench
-at code 10000 on nominal devices.
+at code 10000 on nominal devices. The settling row was run again after the
+trim drivers were scaled with their loads (`signoff sim
+signoff/crossings/crossings.toml settle` at the five crossings), and the
+other rows come from the run before that change, whose benches hold each
+code static while they measure.
 
 | Figure | slow-hot | fast-cold | fast-hot-low | ss, bcs | ff, wcs |
 |---|---|---|---|---|---|
@@ -155,15 +159,15 @@ at code 10000 on nominal devices.
 | Output at code 10000 (dBm) | -19.2 | -3.6 | -10.3 | -15.3 | -5.8 |
 | 10 GHz / 30 GHz spur below carrier (dB) | 34.8 / 70.1 | 43.9 / 49.4 | 39.6 / 60.5 | 38.1 / 67.3 | 39.9 / 51.2 |
 | Carrier suppression (dB) | 30.0 | 44.5 | 55.0 | 53.3 | 23.2 |
-| Sense settling (ns) | 10 | 3.50 | 3.97 | 4.69 | 4.24 |
+| Sense settling (ns) | 4.22 | 3.14 | 3.36 | 3.29 | 4.09 |
 | Follower least current over its mean | 0.29 | 0.15 | 0.15 | 0.14 | 0.30 |
 
 The slow-hot crossing is kept as the project's own output row on the
 spurs bench (the slow corner at 85 C, code 10000), which gives -18.9 dBm
 in the sign-off run. The crossing run gives -19.2 dBm there, and the top
-bench -20.0 dBm after calibration. The sense path misses its 5 ns there on the step from
-01111 to 10000, which stands in `signoff/pending`, and the trim step is
-missed at every crossing, as at the corners.
+bench -20.0 dBm after calibration. The sense path once missed its 5 ns
+there, and the project's own row settling_slow_hot keeps that crossing.
+The trim step is missed at every crossing, as at the corners.
 
 ### 1.2 Mismatch over the whole circuit
 
