@@ -143,8 +143,9 @@ supplies at their minimum (fast-hot-low), ss devices with bcs passives and
 slow supplies and temperature, and ff devices with wcs passives and fast
 supplies and temperature. The output and spurs are those of the spurs bench
 at code 10000 on nominal devices. The settling row was run again after the
-trim drivers were scaled with their loads (`signoff sim
-signoff/crossings/crossings.toml settle` at the five crossings), and the
+trim drivers were scaled with their loads (the sense deck at the five
+crossings, `signoff sim signoff/crossings/crossings.toml sense --samples 0`,
+which `make crossings` now runs as its settle bench), and the
 other rows come from the run before that change, whose benches hold each
 code static while they measure.
 
