@@ -153,6 +153,23 @@ cause and the fix, or the best figure reached where no fix was found.
    20 um. A run at slow gave -17.84 dBm at 16 um and -17.49 dBm at 20 um.
    A larger doubler output would give more margin than either.
 
+3.6 Calibration off under mismatch at fast
+   In make mc SEEDS=20, seed 20 at the fast corner calibrates to code 8
+   and leaves 4.03 deg against 3. From code 01100 on, the comparator
+   decided down with +8.9 to +34.5 mV at its input just before each
+   evaluation. The comparator alone, driven from ideal sources over 20
+   seeds at fast in a scratch run, switches within -6 to +12 mV. In the
+   circuit its inputs float on the coupling caps after the auto-zero, and a
+   rerun of that sample with the comparator's nodes saved shows both
+   inputs kicked up by about 0.28 V within 0.15 ns of each evaluation,
+   while the difference between them falls by 20 mV plus about two thirds
+   of the input before the latch resolves. The kick through the input
+   pair onto floating nodes sets the threshold, so the sense bench's
+   offset, run with samples at tt alone, does not show it. It is not yet
+   mended. Larger coupling caps, a low-impedance hold of the comparator
+   inputs or a buffer between the caps and the comparator are the
+   candidates.
+
 4. Sense path and buffer
 ========================
 

@@ -172,8 +172,99 @@ The trim step is missed at every crossing, as at the corners.
 
 ### 1.2 Mismatch over the whole circuit
 
-`make mc SEEDS=20` (60 top runs, about 480 CPU minutes) has not been run on
-this circuit, which stands in `signoff/pending`.
+`make mc SEEDS=20` ran the top bench with a static baseband on the nominal
+devices and on 20 fixed-seed mismatch samples at each of tt, slow and fast,
+with the core drawn and extracted (commit 934838c). It took 2 h 32 min on six
+jobs and 638 CPU-minutes (`/usr/bin/time`). Its figures are summarised in
+the following table, taken over the 20 samples of each corner.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Trim code | | 14 to 16 | 20 to 23 | 8 to 16 |
+| Quadrature error after calibration (deg) | at most 3 | 0.56 to 1.72 | 0.42 to 1.15 | 0.05 to 4.03 |
+| Output (dBm) | at least -18 | -10.1 to -7.8 | -15.3 to -12.5 | -8.9 to -6.5 |
+| 10 GHz feedthrough (dB) | at least 25 | 17.2 to 55.3 | 15.1 to 42.0 | 18.1 to 42.6 |
+| Samples under 25 dB of feedthrough | | 8 | 10 | 7 |
+| 30 GHz spur (dB) | at least 25 | 38.6 or more | 43.5 or more | 37.6 or more |
+| Power (mW) | at most 44 at tt | 39.9 to 43.6 | 34.8 to 38.0 | 46.1 to 49.9 |
+
+One sample misses the quadrature limit. At fast, seed 20 calibrates to code
+8 and leaves 4.03 deg, because from code 01100 on the comparator decided
+down with +8.9 to +34.5 mV at its input. The comparator alone, driven from
+ideal sources over 20 seeds at the fast corner in a scratch run, switches
+within -6 to +12 mV. The cause is not yet found, and the sample stands in
+`signoff/pending` (Hogdub design failures, 3.6). The feedthrough misses
+are those of the spurs rows (section 1).
+
+Each run is listed in the following table, which `make mc-table`
+(`scripts/mc_table.py`) wrote from the runs' logs. Misses names each figure
+outside its limit.
+
+| Corner | Seed | Code | Residual (deg) | Output (dBm) | 10 GHz (dBc) | 30 GHz (dBc) | Power (mW) | Misses |
+|---|---|---|---|---|---|---|---|---|
+| tt | nominal | 15 | 0.90 | -8.72 | 39.53 | 58.47 | 41.83 | none |
+| tt | 1 | 15 | 1.31 | -8.54 | 20.65 | 39.45 | 42.14 | feed10_dbc |
+| tt | 2 | 15 | 1.01 | -10.12 | 17.25 | 38.64 | 39.93 | feed10_dbc |
+| tt | 3 | 14 | 1.25 | -8.69 | 20.21 | 38.81 | 41.99 | feed10_dbc |
+| tt | 4 | 15 | 0.78 | -7.82 | 28.01 | 45.39 | 43.58 | none |
+| tt | 5 | 14 | 1.28 | -8.03 | 31.02 | 52.82 | 42.88 | none |
+| tt | 6 | 15 | 1.04 | -8.69 | 35.03 | 46.05 | 41.64 | none |
+| tt | 7 | 15 | 0.56 | -8.94 | 27.91 | 48.25 | 41.75 | none |
+| tt | 8 | 16 | 0.71 | -8.46 | 55.30 | 50.10 | 42.35 | none |
+| tt | 9 | 15 | 0.95 | -9.79 | 27.97 | 45.82 | 40.85 | none |
+| tt | 10 | 15 | 0.87 | -8.14 | 33.88 | 61.93 | 42.76 | none |
+| tt | 11 | 14 | 0.92 | -10.09 | 37.34 | 54.86 | 40.29 | none |
+| tt | 12 | 14 | 1.03 | -8.53 | 23.36 | 41.45 | 41.85 | feed10_dbc |
+| tt | 13 | 15 | 0.72 | -9.20 | 22.24 | 46.03 | 41.25 | feed10_dbc |
+| tt | 14 | 15 | 1.06 | -8.40 | 29.08 | 41.32 | 43.41 | none |
+| tt | 15 | 15 | 0.62 | -8.67 | 34.81 | 47.61 | 41.96 | none |
+| tt | 16 | 14 | 1.01 | -8.78 | 31.53 | 55.21 | 42.04 | none |
+| tt | 17 | 15 | 0.80 | -9.86 | 23.55 | 43.50 | 40.73 | feed10_dbc |
+| tt | 18 | 15 | 1.05 | -9.08 | 26.00 | 43.46 | 41.81 | none |
+| tt | 19 | 15 | 0.62 | -9.83 | 17.38 | 46.28 | 41.42 | feed10_dbc |
+| tt | 20 | 14 | 1.72 | -8.97 | 23.13 | 41.31 | 41.17 | feed10_dbc |
+| slow | nominal | 21 | 0.82 | -13.43 | 35.77 | 63.44 | 36.54 | none |
+| slow | 1 | 22 | 0.84 | -13.73 | 17.75 | 45.16 | 36.75 | feed10_dbc |
+| slow | 2 | 22 | 0.59 | -15.31 | 15.14 | 46.59 | 34.80 | feed10_dbc |
+| slow | 3 | 20 | 1.00 | -13.45 | 17.68 | 45.89 | 36.65 | feed10_dbc |
+| slow | 4 | 21 | 0.71 | -12.47 | 24.96 | 51.69 | 38.01 | feed10_dbc |
+| slow | 5 | 20 | 1.05 | -12.99 | 26.98 | 64.01 | 37.24 | none |
+| slow | 6 | 21 | 0.96 | -13.53 | 30.82 | 51.53 | 36.24 | none |
+| slow | 7 | 21 | 0.48 | -13.89 | 25.23 | 57.73 | 36.32 | none |
+| slow | 8 | 23 | 0.69 | -13.28 | 41.96 | 49.50 | 36.94 | none |
+| slow | 9 | 22 | 0.44 | -15.09 | 25.56 | 52.88 | 35.59 | none |
+| slow | 10 | 22 | 0.42 | -12.86 | 30.06 | 59.07 | 37.32 | none |
+| slow | 11 | 20 | 0.66 | -14.96 | 36.83 | 58.15 | 35.14 | none |
+| slow | 12 | 21 | 0.53 | -13.37 | 21.60 | 48.24 | 36.50 | feed10_dbc |
+| slow | 13 | 21 | 0.66 | -13.90 | 20.05 | 56.66 | 36.00 | feed10_dbc |
+| slow | 14 | 22 | 0.59 | -13.82 | 26.11 | 43.50 | 37.78 | none |
+| slow | 15 | 21 | 0.53 | -13.39 | 33.25 | 50.48 | 36.54 | none |
+| slow | 16 | 20 | 0.76 | -13.69 | 30.41 | 66.74 | 36.72 | none |
+| slow | 17 | 21 | 0.80 | -14.76 | 21.99 | 48.19 | 35.55 | feed10_dbc |
+| slow | 18 | 22 | 0.59 | -14.14 | 23.81 | 50.76 | 36.51 | feed10_dbc |
+| slow | 19 | 21 | 0.56 | -14.88 | 15.56 | 72.45 | 36.09 | feed10_dbc |
+| slow | 20 | 21 | 1.15 | -13.96 | 20.38 | 46.03 | 35.82 | feed10_dbc |
+| fast | nominal | 13 | 0.47 | -7.37 | 41.51 | 57.77 | 48.09 | none |
+| fast | 1 | 12 | 1.38 | -6.99 | 22.90 | 39.23 | 48.46 | feed10_dbc |
+| fast | 2 | 16 | 1.38 | -8.89 | 18.06 | 37.70 | 46.14 | feed10_dbc |
+| fast | 3 | 11 | 1.62 | -7.08 | 21.87 | 37.65 | 48.28 | feed10_dbc |
+| fast | 4 | 12 | 0.92 | -6.48 | 32.25 | 46.54 | 49.89 | none |
+| fast | 5 | 12 | 0.94 | -6.63 | 33.44 | 52.43 | 49.23 | none |
+| fast | 6 | 14 | 0.05 | -7.33 | 34.13 | 43.72 | 47.94 | none |
+| fast | 7 | 12 | 0.73 | -7.35 | 27.73 | 44.96 | 48.14 | none |
+| fast | 8 | 14 | 0.43 | -7.10 | 42.56 | 54.02 | 48.54 | none |
+| fast | 9 | 12 | 1.09 | -8.07 | 29.47 | 44.00 | 47.18 | none |
+| fast | 10 | 15 | 0.69 | -7.16 | 30.38 | 51.44 | 49.07 | none |
+| fast | 11 | 11 | 1.30 | -8.37 | 39.97 | 51.18 | 46.40 | none |
+| fast | 12 | 10 | 1.94 | -6.90 | 26.30 | 42.35 | 48.22 | none |
+| fast | 13 | 15 | 0.82 | -7.95 | 22.71 | 43.62 | 47.52 | feed10_dbc |
+| fast | 14 | 14 | 0.05 | -7.05 | 29.34 | 41.16 | 49.77 | none |
+| fast | 15 | 15 | 0.89 | -7.58 | 33.20 | 46.48 | 48.26 | none |
+| fast | 16 | 13 | 0.11 | -7.33 | 36.30 | 55.20 | 48.31 | none |
+| fast | 17 | 13 | 0.36 | -8.28 | 24.80 | 43.17 | 47.05 | feed10_dbc |
+| fast | 18 | 11 | 1.83 | -7.43 | 27.08 | 41.83 | 48.13 | none |
+| fast | 19 | 13 | 0.22 | -8.29 | 20.07 | 44.73 | 47.67 | feed10_dbc |
+| fast | 20 | 8 | 4.03 | -7.07 | 24.77 | 40.66 | 47.49 | residual_deg, feed10_dbc |
 
 ## 2. Use
 
