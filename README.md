@@ -192,8 +192,11 @@ One sample misses the quadrature limit. At fast, seed 20 calibrates to code
 8 and leaves 4.03 deg, because from code 01100 on the comparator decided
 down with +8.9 to +34.5 mV at its input. The comparator alone, driven from
 ideal sources over 20 seeds at the fast corner in a scratch run, switches
-within -6 to +12 mV. The cause is not yet found, and the sample stands in
-`signoff/pending` (Hogdub design failures, 3.6). The feedthrough misses
+within -6 to +12 mV. A rerun of the sample shows the comparator's inputs,
+which float on the coupling caps after the auto-zero, kicked up by 0.28 V
+at each evaluation, which takes 20 mV plus two thirds of the input off
+their difference before the latch resolves. It is not yet mended, and the
+sample stands in `signoff/pending` (Hogdub design failures, 3.6). The feedthrough misses
 are those of the spurs rows (section 1).
 
 Each run is listed in the following table, which `make mc-table`
