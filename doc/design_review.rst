@@ -275,9 +275,9 @@ outside CI, on the extracted core.
      - sense.offset_deg over ten samples at tt
      - 0.72 deg at 3 sigma over ten samples at tt (extracted, sign-off
        run), within the 0.8 deg aim and the 3 deg row. make mc SEEDS=20
-       found one sample at fast whose comparator, its inputs floating on
-       the coupling caps, is kicked 20 to 40 mV off by its own evaluation,
-       which leaves 4.03 deg after calibration (Hogdub design failures,
+       found one sample at fast whose comparator inputs, floating on the
+       coupling caps, are kicked by its own evaluation, which leaves
+       4.03 deg after calibration (Hogdub design failures,
        3.6). Open.
 
 3.1 Review of the revised budgets
