@@ -351,5 +351,6 @@ four times as wide. The largest single step is the change from code 7 to
 bit 3. The DP/DN amplitude falls by about a quarter from the schematic.
 The spurs bench at tt with ten mismatch samples, run with 6.7 ohm source
 resistors, gave 17.6 to 38.6 dB of 10 GHz feedthrough below the carrier,
-under 25 dB on three samples. The top bench has not been run on this
-core.
+under 25 dB on three samples. The top bench was not run on that version
+of the core. The README gives its runs on the drawn core as it stands
+(sections 1 and 1.2).

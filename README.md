@@ -64,57 +64,60 @@ specification's.
 
 | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Quadrature error after calibration (deg) | at most 3 | 0.92 | 0.82 | 0.48 | top |
-| Quadrature error before calibration (deg) | reported | -0.09 | -2.94 | 1.52 | top |
+| Quadrature error after calibration (deg) | at most 3 | 0.90 | 0.82 | 0.47 | top |
+| Quadrature error before calibration (deg) | reported | -0.08 | -2.92 | 1.52 | top |
 | Trim code chosen | | 15 | 21 | 13 | top |
 | Output at 20 GHz into 50 ohm (dBm) | at least -18 | -8.7 | -13.4 | -7.4 | top |
 | Output at the slow corner and 85 C, code 10000 (dBm), own | at least -18 | | -18.9 | | spurs |
-| 10 GHz feedthrough below carrier (dB) | at least 25 | 39.7 | 35.8 | 41.4 | top |
-| 30 GHz spur below carrier (dB) | at least 25 | 58.4 | 62.7 | 57.6 | top |
-| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 56.2 | 57.8 | 53.8 | top |
+| 10 GHz feedthrough below carrier (dB) | at least 25 | 39.5 | 35.8 | 41.5 | top |
+| 30 GHz spur below carrier (dB) | at least 25 | 58.5 | 63.4 | 57.8 | top |
+| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 57.1 | 58.4 | 53.0 | top |
 | Supply power (mW) | at most 44 at tt | 41.8 | 36.5 | 48.1 | top |
 | Lowest doubled carrier (GHz) | at most 19.6 | 18.70 | 18.14 | 19.34 | tune |
 | Highest doubled carrier (GHz) | at least 20.4 | 21.50 | 20.76 | 22.31 | tune |
-| Trim span, codes 0 to 31 (deg) | at least 16 | 19.18 | 17.09 | 19.15 | trim |
-| Largest trim step (deg) | at most 0.75 | 1.193 | 0.984 | 1.248 | trim |
-| DC null against quadrature (deg) | | -0.41 | -0.24 | -0.34 | trim |
-| Sense settling after a trim step (ns) | at most 5 | 4.36 | 10 | 3.50 | sense |
-| Sense offset, 3-sigma of 10 seeds (deg) | within 3 | 0.72 | | | sense |
-| Oscillator start-up to 90 % (ns) | at most 10 | 2.38 | 2.61 | 2.23 | startup |
+| Trim span, codes 0 to 31 (deg) | at least 16 | 19.21 | 17.10 | 19.15 | trim |
+| Largest trim step (deg) | at most 0.75 | 1.198 | 1.011 | 1.256 | trim |
+| DC null against quadrature (deg) | | -0.43 | -0.24 | -0.35 | trim |
+| Sense settling after a trim step (ns) | at most 5 | 3.69 | 4.09 | 3.26 | sense |
+| Sense settling at the slow corner and 85 C (ns), own | at most 5 | | 4.22 | | sense |
+| Sense offset, 3-sigma of 10 seeds (deg) | within 3 | 0.74 | | | sense |
+| Oscillator start-up to 90 % (ns) | at most 10 | 2.37 | 2.61 | 2.06 | startup |
 | Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -96.2 | -96.0 | -96.5 | pn |
 | 10 GHz feedthrough, worst of 10 seeds (dB), own | at least 25 | 14.9 | 12.9 | 15.6 | spurs |
 | 30 GHz spur, worst of 10 seeds (dB), own | at least 25 | 33.1 | 34.4 | 32.7 | spurs |
-| Suppression, worst of 10 seeds (dB), own | at least 20 | 33.4 | 28.3 | 34.4 | spurs |
+| Suppression, worst of 10 seeds (dB), own | at least 20 | 34.1 | 28.3 | 34.4 | spurs |
 
 The spurs rows run their ten seeds at tt in `signoff run`. The same seeds
 at slow and fast were run outside CI (`signoff sim signoff/hogdub.toml
 spurs --corner slow,fast --samples 10`) and give the slow and fast columns
-of those rows.
+of those rows. That run was made before the trim drivers were scaled with
+their loads, which the spurs bench holds static at code 10000.
 
-Four rows are missed and stand in `signoff/pending`, so the verdict of
+Three rows are missed and stand in `signoff/pending`, so the verdict of
 `signoff/hogdub.toml` is SIGNOFF OPEN. The output at the slow corner at
 85 C is -18.9 dBm at code 10000 and -20.0 dBm after calibration on the
 extracted core, against -14.6 dBm on the schematic, because the drawn
 core's loads cut the doubler output there from 21 to 14.5 mV. The largest trim step is 1.0 to
 1.25 deg on the extracted core against 0.75 deg: the step falls threefold
 across the codes along the atan curve of the loaded I node, and the small
-bits lose part of their weight to their wiring. The sense path settles the
-step from 01111 to 10000 only to 6.8 mV of its final level at the slow
-corner, against a quarter LSB of 3.3 mV. Under mismatch the 10 GHz
+bits lose part of their weight to their wiring. Under mismatch the 10 GHz
 feedthrough falls below 25 dB on most seeds, because the kit's 2 nm spread
 of each device's gate length leaks the 10 GHz drive through the doubler.
 The Hogdub design failures (sections 4 to 6) give each with its attempts.
+The sense settling once read 10 ns at slow, because a buf_1 driver on every
+trim bit let the step from 01111 to 10000 glitch the DC term, and it is met
+since the drivers scale with their switch loads (failures, 4.18).
 
 The drawn core's own configuration, `signoff/core.toml`, passes: DRC with
 the kit's KLayout deck, netgen LVS, extraction and its trim span on the
-extracted core (19.07, 16.88 and 19.08 deg at tt, slow and fast, from a
-short bench that holds codes 0 and 31 alone), and its planted layout fault
-is caught by LVS. The core covers 25,763 um2.
+extracted core (19.07, 16.91 and 19.09 deg at tt, slow and fast, from a
+short bench that holds codes 0 and 31 alone). Of its planted faults, the
+layout slip is caught by LVS and the MSB with half its units by that span. The core covers 25,763 um2.
 
 ![Drawn core](doc/core_layout.png)
 
 The DC null sits within 0.3 deg of quadrature on the schematic at every
-corner and within 0.41 deg on the extracted core, after a 6.3 ohm resistor
+corner and within 0.43 deg on the extracted core, after a 6.3 ohm resistor
 in series with each doubler source balanced the lag of the gate-driven
 path inside the devices. The Hogdub doubler operating point gives the
 operating point (section 1), the null runs (section 3) and the drawn
@@ -332,9 +335,13 @@ with every finger and dummy a device, ran the trim bench 2.5 times slower
 than the schematic, which `layout/merge.py` undoes.
 
 `.ci/run` on a clean clone with an empty HOME and CI=true, with a copy of
-the shared folder beside it, took 31.7 minutes on 8 cores and 177
-CPU-minutes (`/usr/bin/time`), with one more top run sharing the machine
-for its first 14 minutes. The sense bench is the largest share: 13 runs of
-130 ns of the whole chain at 6 to 7 CPU-minutes each. An earlier run took
-209 CPU-minutes, before the drawn core's span row moved to a bench that
-holds codes 0 and 31 alone and the slow-hot output row to the spurs bench.
+the shared folder beside it, took 22.6 minutes on 8 cores and 157
+CPU-minutes (`/usr/bin/time`), with one 70 ns top run sharing the machine
+for its first 8 minutes. The sense bench is the largest share: 14 runs of
+130 ns of the whole chain at 6 to 7 CPU-minutes each. The two
+configurations run side by side, and the MSB fault runs the core's short
+span bench, so the macro's sign-off run is its spec check alone (22
+minutes). Earlier runs took 209 and then 177 CPU-minutes and 32 minutes,
+before the drawn core's span row moved to a bench that holds codes 0 and
+31 alone, the slow-hot output row to the spurs bench and the MSB fault to
+the core's configuration.
