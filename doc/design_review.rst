@@ -277,8 +277,9 @@ outside CI, on the extracted core.
        run), within the 0.8 deg aim and the 3 deg row. make mc SEEDS=20
        found one sample at fast whose comparator inputs, floating on the
        coupling caps, are kicked by its own evaluation, which leaves
-       4.03 deg after calibration (Hogdub design failures,
-       3.6). Open.
+       4.03 deg after calibration, and ten sense samples at fast
+       outside CI leave one threshold beyond the bench's search (Hogdub
+       design failures, 3.6). Open.
 
 3.1 Review of the revised budgets
 ---------------------------------

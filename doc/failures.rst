@@ -164,9 +164,12 @@ cause and the fix, or the best figure reached where no fix was found.
    inputs kicked up by about 0.28 V within 0.15 ns of each evaluation,
    while the difference between them falls by 20 mV plus about two thirds
    of the input before the latch resolves. The kick through the input
-   pair onto floating nodes sets the threshold, so the sense bench's
-   offset, run with samples at tt alone, does not show it. It is not yet
-   mended. Larger coupling caps, a low-impedance hold of the comparator
+   pair onto floating nodes sets the threshold. The sense bench's offset
+   is judged on samples at tt alone in the sign-off run. Ten samples at
+   fast outside CI (signoff sim signoff/crossings/crossings.toml settle
+   --corner fast --samples 10) give -0.67 to +0.62 deg on nine, and on
+   sample 8 the threshold lies beyond the +15 mV at the comparator input
+   that the bench's search reached. It is not yet mended. Larger coupling caps, a low-impedance hold of the comparator
    inputs or a buffer between the caps and the comparator are the
    candidates.
 

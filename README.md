@@ -198,8 +198,11 @@ ideal sources over 20 seeds at the fast corner in a scratch run, switches
 within -6 to +12 mV. A rerun of the sample shows the comparator's inputs,
 which float on the coupling caps after the auto-zero, kicked up by 0.28 V
 at each evaluation, which takes 20 mV plus two thirds of the input off
-their difference before the latch resolves. It is not yet mended, and the
-sample stands in `signoff/pending` (Hogdub design failures, 3.6). The feedthrough misses
+their difference before the latch resolves. The sense bench at fast over
+ten samples, run outside CI, gives offsets of -0.67 to +0.62 deg on nine,
+and on the tenth a threshold beyond the +15 mV at the comparator input that
+its search reached. It is not yet mended, and both stand in
+`signoff/pending` (Hogdub design failures, 3.6). The feedthrough misses
 are those of the spurs rows (section 1).
 
 Each run is listed in the following table, which `make mc-table`
