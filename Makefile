@@ -36,13 +36,15 @@ build/rtl/cal_logic.vvp: $(RTL_SOURCES)
 # ---------------------------------------------------------------------------
 
 # Without a baseband the suppression row has nothing to measure, and the
-# power row (44 mW) holds at tt alone, so a run passes when no simulation
-# failed and those two are the only rows not met, with tt's power within 44.
+# power row holds at tt alone, so a run passes when no simulation failed
+# and those two are the only rows not met, with tt's power within its bound.
+POWER_MAX = $(shell $(PYTHON) -c "import tomllib; rows = tomllib.load(open('signoff/hogdub.limits.toml', 'rb'))['spec']; print(next(r['max'] for r in rows if r['name'] == 'power'))")
+
 define top_run
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) sim $(CONFIG) top $(1) --at bb=$(BB_HZ) --out build/$@ | tee build/$@.log || status=$$?; \
 	tt_power=$$(sed -n 's/^top tt [^:]*bb=[0-9.e+]*: .*power_mw=\([0-9.]*\).*/\1/p' build/$@.log | head -1); \
-	power_ok=$$(awk -v p="$$tt_power" 'BEGIN { print (p != "" && p + 0 <= 44) ? 1 : 0 }'); \
+	power_ok=$$(awk -v p="$$tt_power" 'BEGIN { print (p != "" && p + 0 <= $(POWER_MAX)) ? 1 : 0 }'); \
 	rest=$$(grep '^row .*\(missed\|not measured\)' build/$@.log \
 	    | { if [ "$(BB_HZ)" = "0.0" ]; then grep -v '^row carrier_suppression, not measured'; else cat; fi; } \
 	    | { if [ "$$power_ok" = 1 ]; then grep -v '^row power, missed'; else cat; fi; }); \

@@ -154,7 +154,8 @@ cause and the fix, or the best figure reached where no fix was found.
    A larger doubler output would give more margin than either.
 
 3.6 Calibration off under mismatch at fast
-   In make mc SEEDS=20, seed 20 at the fast corner calibrates to code 8
+   In make mc SEEDS=20 on the extracted core, seed 20 at the fast corner
+   calibrates to code 8
    and leaves 4.03 deg against 3. From code 01100 on, the comparator
    decided down with +8.9 to +34.5 mV at its input just before each
    evaluation. The comparator alone, driven from ideal sources over 20
@@ -169,9 +170,9 @@ cause and the fix, or the best figure reached where no fix was found.
    fast outside CI (signoff sim signoff/crossings/crossings.toml settle
    --corner fast --samples 10) give -0.67 to +0.62 deg on nine, and on
    sample 8 the threshold lies beyond the +15 mV at the comparator input
-   that the bench's search reached. It is not yet mended. Larger coupling caps, a low-impedance hold of the comparator
-   inputs or a buffer between the caps and the comparator are the
-   candidates.
+   that the bench's search reached. It is not yet mended. Larger
+   coupling caps, a low-impedance hold of the comparator inputs or a
+   buffer between the caps and the comparator are the candidates.
 
 4. Sense path and buffer
 ========================
@@ -342,7 +343,8 @@ cause and the fix, or the best figure reached where no fix was found.
    not shed it by the decision. Each bit was driven by a buf_1 into loads
    from 6 to 96 um of switch gate. Drivers scaled with the loads (buf_1 to
    buf_16) cut the glitch to 1.6 mV (scratch run at slow), and the sense
-   bench then gives 4.09 ns at slow and 4.22 ns at slow-hot, where the
+   bench on the extracted core (signoff sim, no samples) then gives
+   4.09 ns at slow and 4.22 ns at slow-hot, where the
    step from 10000 to 11000 is the slowest. The row settling_slow_hot
    keeps the crossing.
 
@@ -378,3 +380,14 @@ cause and the fix, or the best figure reached where no fix was found.
    A 4 ps largest step in the sense bench, tried to shorten its 6 to 7
    CPU-minutes a run, made it no faster, because the step is set by the
    truncation error there. It was not kept.
+
+7.3 Multi-corner top targets failing on the power row
+   The power row holds at tt alone, but signoff sim judges it at every
+   corner given, so make mc and make corners exited 2 on the 48 mW at
+   fast. The targets now pass the power row when tt's power is within the
+   locked bound, which they read from the limits file.
+
+7.4 Settling rows doubling the crossing runs
+   With the slow-hot settling row on the sense bench, make crossings ran
+   each crossing's sense deck a second time at 85 C. The crossings run
+   the same deck as a bench named settle, which carries no row.

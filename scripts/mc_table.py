@@ -7,32 +7,34 @@
 ``make mc`` folder as a Markdown table, one line a corner and seed.
 
 A run is read from its run.log (code, power) and post.log (the FFT figures).
-Each figure is judged against the specification's limit for the top bench:
-residual at most 3 deg, output at least -18 dBm, 10 and 30 GHz spurs at
-least 25 dBc, and power at most 44 mW at tt, the one corner where the
-specification sets it. A run whose logs lack a figure is
-listed as failed with the figure that is missing, and the script then exits
-non-zero.
+Each figure is held to the top bench's rows of the locked limits file, at
+the corners that a row names, with stretch rows left out. A run whose logs
+lack a figure is listed as failed with the figure that is missing, and the
+script then exits non-zero.
 
-    python3 scripts/mc_table.py build/mc
+    python3 scripts/mc_table.py build/mc [signoff/hogdub.limits.toml]
 """
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-# figure: (bound, 'min' or 'max'), from signoff/hogdub.limits.toml
-LIMITS = {
-    "residual_deg": (3.0, "max"),
-    "pout_dbm": (-18.0, "min"),
-    "feed10_dbc": (25.0, "min"),
-    "spur30_dbc": (25.0, "min"),
-    "power_mw": (44.0, "max"),
-}
-TT_ONLY = {"power_mw"}
+LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "hogdub.limits.toml"
 COLUMNS = ["code", "residual_deg", "pout_dbm", "feed10_dbc", "spur30_dbc", "power_mw"]
 RUN = re.compile(r"^(?P<corner>[a-z]+)_bb_[0-9.e+]+(?:_sample_(?P<seed>\d+))?$")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_limits(path):
+    """Bounds of the top bench's rows: figure -> [(min, max, corners)]."""
+    limits = {}
+    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+        bench, _, figure = row.get("figure", "").partition(".")
+        if bench != "top" or row.get("stretch") or ("min" not in row and "max" not in row):
+            continue
+        limits.setdefault(figure, []).append((row.get("min"), row.get("max"), row.get("corners")))
+    return limits
 
 
 def read_values(folder):
@@ -48,23 +50,25 @@ def read_values(folder):
     return values
 
 
-def misses(values, corner):
+def misses(values, corner, limits):
     out = []
     for key in COLUMNS:
         if key not in values:
             out.append(key + " missing")
             continue
-        if key not in LIMITS or (key in TT_ONLY and corner != "tt"):
-            continue
-        bound, kind = LIMITS[key]
-        if (kind == "min" and values[key] < bound) or (kind == "max" and values[key] > bound):
-            out.append(key)
+        for low, high, corners in limits.get(key, []):
+            if corners and corner not in corners:
+                continue
+            if (low is not None and values[key] < low) or (high is not None and values[key] > high):
+                out.append(key)
+                break
     return out
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         sys.exit(__doc__)
+    limits = read_limits(argv[2] if len(argv) == 3 else LIMITS_FILE)
     top = Path(argv[1]) / "spec" / "top"
     if not top.is_dir():
         sys.exit(f"mc_table: no top runs under {top}")
@@ -85,7 +89,7 @@ def main(argv):
     failed = 0
     for corner, seed, folder in rows:
         values = read_values(folder)
-        miss = misses(values, corner)
+        miss = misses(values, corner, limits)
         if any(m.endswith("missing") for m in miss):
             failed += 1
         cells = []
