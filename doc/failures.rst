@@ -157,8 +157,8 @@ cause and the fix, or the best figure reached where no fix was found.
    In make mc SEEDS=20 on the extracted core, seed 20 at the fast corner
    calibrates to code 8 and leaves 4.03 deg against 3. From code 01100 on,
    the comparator decided down with +8.9 to +34.5 mV at its input just
-   before each evaluation. The comparator alone, driven from ideal sources over 20
-   seeds at fast in a scratch run, switches within -6 to +12 mV. In the
+   before each evaluation. The comparator alone, driven from ideal
+   sources over 20 seeds at fast in a scratch run, switches within -6 to +12 mV. In the
    circuit its inputs float on the coupling caps after the auto-zero, and a
    rerun of that sample with the comparator's nodes saved shows both
    inputs kicked up by about 0.28 V within 0.15 ns of each evaluation,
