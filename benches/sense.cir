@@ -26,7 +26,8 @@ vclk     clk_in 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vd
 +                    73n {vdd} 73.05n 0 75n 0 75.05n {vdd} 80n {vdd} 80.05n 0 82n 0 82.05n {vdd}
 +                    85n {vdd} 85.05n 0 90n 0 90.05n {vdd} 93n {vdd} 93.05n 0 98n 0 98.05n {vdd}
 +                    101n {vdd} 101.05n 0 106n 0 106.05n {vdd} 109n {vdd} 109.05n 0 114n 0 114.05n {vdd}
-+                    117n {vdd} 117.05n 0 122n 0 122.05n {vdd} 125n {vdd} 125.05n 0 130n 0)
++                    117n {vdd} 117.05n 0 122n 0 122.05n {vdd} 125n {vdd} 125.05n 0 130n 0
++                    130.05n {vdd} 133n {vdd} 133.05n 0 138n 0)
 
 * ---------------------------------------------------------------------------
 * Trim code
@@ -61,7 +62,7 @@ alter @vaz[pwl] = [ 0 0 1n $&vsup $&az_end $&vsup $&az_low 0 ]
 
 * first stop at the start of the offset search
 stop when time > 82n
-tran 1p 130n 0 2p
+tran 1p 138n 0 2p
 
 let vc = v(xchain.sensep) - v(xchain.sensen)
 let vf = v(xchain.xpreamp.fp) - v(xchain.xpreamp.fn)
@@ -178,10 +179,10 @@ end
 * the filtered preamp input seen with the two closest answers, so the
 * injected current needs no calibration. The first guess of its effect
 * (8 mV a microamp at the comparator) is refined from each answer. The
-* search assumes the threshold within 16 mV of zero and fails if an end of
+* search assumes the threshold within 32 mV of zero and fails if an end of
 * that range is never confirmed by a decision.
-let lo_v = -16m
-let hi_v = 16m
+let lo_v = -32m
+let hi_v = 32m
 let lo_f = 0
 let hi_f = 0
 let lo_seen = 0
@@ -190,7 +191,7 @@ let i_now = 0
 let c_now = cmp_10
 let slope = 8e3
 let decision = 0
-while decision < 6
+while decision < 7
   let t_alter  = 82n + 8n * decision
   let t_decide = t_alter + 3n
   let t_read   = t_alter + 7.95n
@@ -199,7 +200,7 @@ while decision < 6
   alter ioffset dc = $&i_next
   delete all
   let t_stop = t_alter + 8n
-  if decision < 5
+  if decision < 6
     stop when time > $&t_stop
   end
   resume

@@ -9,8 +9,13 @@
 * ---------------------------------------------------------------------------
 * Evaluates while CLK is low. Q goes high when INP is above INN.
 XMT    T    CLK  VDD  VDD  sg13_lv_pmos  w=12u   l=0.13u  ng=2   $ tail switch, short for speed
-XM1    X    INP  T    VDD  sg13_lv_pmos  w=16u   l=0.5u   ng=4   $ 0.8 mV Vt sigma
-XM2    Y    INN  T    VDD  sg13_lv_pmos  w=16u   l=0.5u   ng=4
+* The inputs float on the preamp's coupling caps, so the pair's gate charge
+* sets the kick of each evaluation. A 16 um pair lifted the inputs by 0.28 V
+* and lost 70 % of their difference at the fast corner; this pair lifts
+* them by 0.14 V and keeps two thirds. The latch's mismatch, not the
+* pair's, sets the offset at either size.
+XM1    X    INP  T    VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1   $ 1.6 mV Vt sigma, small gate charge
+XM2    Y    INN  T    VDD  sg13_lv_pmos  w=4u    l=0.5u   ng=1
 XM3    OA   OB   X    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2   $ large latch pair, 3.0 mV sigma in all
 XM4    OB   OA   Y    VDD  sg13_lv_pmos  w=12u   l=0.4u   ng=2
 XM5    OA   OB   GND  GND  sg13_lv_nmos  w=6u    l=0.8u   ng=2   $ long for matching
