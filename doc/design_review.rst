@@ -276,10 +276,15 @@ outside CI, on the extracted core.
      - 0.72 deg at 3 sigma over ten samples at tt (extracted, sign-off
        run), within the 0.8 deg aim and the 3 deg row. make mc SEEDS=20
        found one sample at fast whose comparator inputs, floating on the
-       coupling caps, are kicked by its own evaluation, which leaves
-       4.03 deg after calibration, and ten sense samples at fast
-       outside CI leave one threshold beyond the bench's search (Hogdub
-       design failures, 3.6). Open.
+       coupling caps, were kicked by its own evaluation, which left
+       4.03 deg after calibration. A 4 um comparator input pair halves
+       the kick, and that sample then leaves 1.98 deg (Hogdub design
+       failures, 3.6). Ten sense samples at fast outside CI then give
+       -0.95 to +1.14 deg, 1.76 deg at 3 sigma (extracted, commit
+       e47e97d), within the 3 deg row and over the 0.8 deg aim. The
+       comparator's own offset, 4.7 mV sigma at fast against the plan's
+       3 mV, sets it; four sizing attempts are recorded in 4.19 of the
+       same document. Met against the row; the aim at fast is open.
 
 3.1 Review of the revised budgets
 ---------------------------------

@@ -154,24 +154,27 @@ cause and the fix, or the best figure reached where no fix was found.
    A larger doubler output would give more margin than either.
 
 3.6 Calibration off under mismatch at fast
-   In make mc SEEDS=20 on the extracted core, seed 20 at the fast corner
-   calibrates to code 8 and leaves 4.03 deg against 3. From code 01100 on,
-   the comparator decided down with +8.9 to +34.5 mV at its input just
-   before each evaluation. The comparator alone, driven from ideal
-   sources over 20 seeds at fast in a scratch run, switches within -6 to +12 mV. In the
-   circuit its inputs float on the coupling caps after the auto-zero, and a
-   rerun of that sample with the comparator's nodes saved shows both
-   inputs kicked up by about 0.28 V within 0.15 ns of each evaluation,
-   while the difference between them falls by 20 mV plus about two thirds
-   of the input before the latch resolves. The kick through the input
-   pair onto floating nodes sets the threshold. The sense bench's offset
-   is judged on samples at tt alone in the sign-off run. Ten samples at
-   fast outside CI (signoff sim signoff/crossings/crossings.toml settle
-   --corner fast --samples 10) give -0.67 to +0.62 deg on nine, and on
-   sample 8 the threshold lies beyond the +15 mV at the comparator input
-   that the bench's search reached. It is not yet mended. Larger
-   coupling caps, a low-impedance hold of the comparator inputs or a
-   buffer between the caps and the comparator are the candidates.
+   In make mc SEEDS=20 on the extracted core (commit 934838c), seed 20 at
+   the fast corner calibrated to code 8 and left 4.03 deg against 3. From
+   code 01100 on, the comparator decided down with +8.9 to +34.5 mV at its
+   input just before each evaluation, while the comparator alone, driven
+   from ideal sources over 20 seeds at fast in a scratch run, switches
+   within -6 to +12 mV. Its inputs float on the coupling caps after the
+   auto-zero, and a rerun of the sample showed both kicked up by 0.28 V
+   within 0.15 ns of each evaluation, with 20 mV plus two thirds of the
+   input lost from their difference before the latch resolved. The
+   16 um input pair's gate charge set that kick. A scratch bench of the
+   preamp and comparator alone, with a staircase at the preamp input over
+   20 seeds at fast, put the threshold between -3.0 and beyond +3 mV at
+   the preamp input (1553 uV sigma). With a 4 um pair the kick is 0.14 V,
+   two thirds of the difference survive it, and the same bench gives -1.1
+   to +0.8 mV (590 uV sigma); at tt it gives 185 uV sigma against 274.
+   Seed 20 at fast, rerun with the 4 um pair on commit e47e97d, calibrates
+   to code 11 and leaves 1.98 deg. Pairs of the 4 um pair's area but
+   shorter (8/0.25 and 12/0.17 um) spread more (1196 and 1527 uV sigma).
+   The sense bench's search reached only
+   16 mV at the comparator input, which left one sample unread; it now
+   reaches 32 mV.
 
 4. Sense path and buffer
 ========================
@@ -270,6 +273,47 @@ cause and the fix, or the best figure reached where no fix was found.
    13 to 30 % of the 20 GHz gain, so none was kept. In a scratch .ac of
    the buffer alone the ratio of the 10 and 20 GHz gains is 1.39 at tt.
 
+4.18 Trim glitch from unequal drivers
+   On the extracted core the step from 01111 to 10000 read 10 ns of
+   settling at the slow corner and at slow-hot: it ended 6.8 mV from its
+   final level at the comparator input against a quarter LSB of 3.3 mV.
+   The filtered DC term glitched by 13 mV for about 1 ns after the step,
+   and the preamp's output, 230 mV from its final level at the peak, had
+   not shed it by the decision. Each bit was driven by a buf_1 into loads
+   from 6 to 96 um of switch gate. Drivers scaled with the loads (buf_1 to
+   buf_16) cut the glitch to 1.6 mV (scratch run at slow), and the sense
+   bench on the extracted core (signoff sim, no samples) then gives
+   4.09 ns at slow and 4.22 ns at slow-hot, where the
+   step from 10000 to 11000 is the slowest. The row settling_slow_hot
+   keeps the crossing.
+
+4.19 Comparator offset at the fast corner
+   With the kick of 3.6 mended, the comparator's own offset sets the
+   sense offset at fast. Alone, from ideal sources over 20 seeds at fast
+   in 1 mV steps (scratch run), it spreads with 4.7 mV sigma against the
+   3 mV of the plan, and the preamp gain there is 11.6 against 20. A
+   10 mV shift in the gate of the input pair or of the NMOS latch pair
+   moves the threshold by 10 to 11 mV, and in the PMOS latch pair by
+   4 mV, and in a reset switch or a latch inverter by 1 mV at most
+   (nominal devices, scratch runs). Those weights and the kit's Vt sigmas
+   account for about 3.4 mV; the rest is not yet placed. Four attempts, each over the same 20 seeds at
+   fast in scratch runs: four times the input-pair area (8/1 um) gave
+   4.3 mV; twice the latch pairs gave 4.3 mV; larger latch pairs (24/0.8
+   um NMOS, 24/0.4 um PMOS), reset switches (2/0.26 um) and latch
+   inverters gave 3.3 mV, and with the preamp 425 uV sigma at its input
+   against 590, but at the slow corner the NMOS latch then outweighs the
+   PMOS side, so the latch no longer resolves within its 5 ns and
+   decisions are lost on 9 of 20 seeds. A third, resistor-loaded preamp
+   stage between the coupling caps and the comparator, which keeps the
+   comparator inputs off the floating caps, gave 455 uV sigma at fast:
+   its gain there is about 2, and its own offset is not auto-zeroed. The
+   sense bench at fast over ten samples (signoff sim
+   signoff/crossings/crossings.toml settle --corner fast --samples 10,
+   commit e47e97d, extracted core) gives -0.95 to +1.14 deg, within the
+   3 deg row but above the 0.8 deg aim. Cancelling the comparator's offset
+   in the auto-zero, which needs logic beside cal_sar, is the fix not yet
+   built.
+
 5. Drawn core
 =============
 
@@ -332,20 +376,6 @@ cause and the fix, or the best figure reached where no fix was found.
    the total width as the finger width. Spare units in the top row were
    left floating, which the MSB fault exposed. Both were fixed in the
    script.
-
-4.18 Trim glitch from unequal drivers
-   On the extracted core the step from 01111 to 10000 read 10 ns of
-   settling at the slow corner and at slow-hot: it ended 6.8 mV from its
-   final level at the comparator input against a quarter LSB of 3.3 mV.
-   The filtered DC term glitched by 13 mV for about 1 ns after the step,
-   and the preamp's output, 230 mV from its final level at the peak, had
-   not shed it by the decision. Each bit was driven by a buf_1 into loads
-   from 6 to 96 um of switch gate. Drivers scaled with the loads (buf_1 to
-   buf_16) cut the glitch to 1.6 mV (scratch run at slow), and the sense
-   bench on the extracted core (signoff sim, no samples) then gives
-   4.09 ns at slow and 4.22 ns at slow-hot, where the
-   step from 10000 to 11000 is the slowest. The row settling_slow_hot
-   keeps the crossing.
 
 6. Spurs under mismatch
 =======================
