@@ -243,9 +243,9 @@ outside CI, on the extracted core.
        step from 01111 to 10000 glitched the filtered DC term by 13 mV at
        slow, and settling read 10 ns at slow and slow-hot (extracted). The
        drivers now scale with their switch loads (Hogdub design failures,
-       4.18). 3.69, 4.09 and 3.26 ns at tt, slow and fast, and 4.22 ns at
-       slow-hot (extracted, signoff sim of the sense bench without samples),
-       which the row settling_slow_hot keeps.
+       4.18). 3.59, 3.90 and 3.17 ns at tt, slow and fast, and 4.05 ns at
+       slow-hot, which the row settling_slow_hot keeps (extracted, sign-off
+       run of commit 613bcd4, with the 4 um comparator pair of 3.6).
    * - W7
      - Spurs and suppression were only known on matched devices.
      - high
@@ -273,13 +273,15 @@ outside CI, on the extracted core.
      - Output-stored auto-zero of the preamp while RST_N is low, released
        by rtl/cal_az.sv on the first rising clock edge after reset.
      - sense.offset_deg over ten samples at tt
-     - 0.72 deg at 3 sigma over ten samples at tt (extracted, sign-off
-       run), within the 0.8 deg aim and the 3 deg row. make mc SEEDS=20
+     - 0.69 deg at 3 sigma over ten samples at tt (extracted, sign-off
+       run of commit 613bcd4), within the 0.8 deg aim and the 3 deg row.
+       make mc SEEDS=20
        found one sample at fast whose comparator inputs, floating on the
        coupling caps, were kicked by its own evaluation, which left
        4.03 deg after calibration. A 4 um comparator input pair halves
-       the kick, and that sample then leaves 1.98 deg (Hogdub design
-       failures, 3.6). Ten sense samples at fast outside CI then give
+       the kick, and make mc at fast on commit e47e97d then leaves 0.24 to
+       1.98 deg over its 20 samples (Hogdub design failures, 3.6; README,
+       section 1.2); tt and slow are not yet run again. Ten sense samples at fast outside CI then give
        -0.95 to +1.14 deg, 1.76 deg at 3 sigma (extracted, commit
        e47e97d), within the 3 deg row and over the 0.8 deg aim. The
        comparator's own offset, 4.7 mV sigma at fast against the plan's

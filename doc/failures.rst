@@ -170,7 +170,9 @@ cause and the fix, or the best figure reached where no fix was found.
    two thirds of the difference survive it, and the same bench gives -1.1
    to +0.8 mV (590 uV sigma); at tt it gives 185 uV sigma against 274.
    Seed 20 at fast, rerun with the 4 um pair on commit e47e97d, calibrates
-   to code 11 and leaves 1.98 deg. Pairs of the 4 um pair's area but
+   to code 11 and leaves 1.98 deg, and make mc CORNERS=fast on that commit
+   gives codes 11 to 14 and 0.24 to 1.98 deg over its 20 samples, against
+   codes 8 to 16 and 0.05 to 4.03 deg before. Pairs of the 4 um pair's area but
    shorter (8/0.25 and 12/0.17 um) spread more (1196 and 1527 uV sigma).
    The sense bench's search reached only
    16 mV at the comparator input, which left one sample unread; it now

@@ -69,18 +69,18 @@ specification's.
 | Trim code chosen | | 15 | 21 | 13 | top |
 | Output at 20 GHz into 50 ohm (dBm) | at least -18 | -8.7 | -13.4 | -7.4 | top |
 | Output at the slow corner and 85 C, code 10000 (dBm), own | at least -18 | | -18.9 | | spurs |
-| 10 GHz feedthrough below carrier (dB) | at least 25 | 39.5 | 35.8 | 41.5 | top |
-| 30 GHz spur below carrier (dB) | at least 25 | 58.5 | 63.4 | 57.8 | top |
-| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 57.1 | 58.4 | 53.0 | top |
+| 10 GHz feedthrough below carrier (dB) | at least 25 | 39.5 | 36.0 | 41.4 | top |
+| 30 GHz spur below carrier (dB) | at least 25 | 58.7 | 63.7 | 57.3 | top |
+| Carrier suppression, 500 MHz baseband (dB) | at least 20 | 56.4 | 58.0 | 52.8 | top |
 | Supply power (mW) | at most 44 at tt | 41.8 | 36.5 | 48.1 | top |
 | Lowest doubled carrier (GHz) | at most 19.6 | 18.70 | 18.14 | 19.34 | tune |
 | Highest doubled carrier (GHz) | at least 20.4 | 21.50 | 20.76 | 22.31 | tune |
 | Trim span, codes 0 to 31 (deg) | at least 16 | 19.21 | 17.10 | 19.15 | trim |
 | Largest trim step (deg) | at most 0.75 | 1.198 | 1.011 | 1.256 | trim |
 | DC null against quadrature (deg) | | -0.43 | -0.24 | -0.35 | trim |
-| Sense settling after a trim step (ns) | at most 5 | 3.69 | 4.09 | 3.26 | sense |
-| Sense settling at the slow corner and 85 C (ns), own | at most 5 | | 4.22 | | sense |
-| Sense offset, 3-sigma of 10 seeds (deg) | within 3 | 0.74 | | | sense |
+| Sense settling after a trim step (ns) | at most 5 | 3.59 | 3.90 | 3.17 | sense |
+| Sense settling at the slow corner and 85 C (ns), own | at most 5 | | 4.05 | | sense |
+| Sense offset, 3-sigma of 10 seeds (deg) | within 3 | 0.69 | 0.35 | 1.76 | sense |
 | Oscillator start-up to 90 % (ns) | at most 10 | 2.37 | 2.61 | 2.06 | startup |
 | Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -96.2 | -96.0 | -96.5 | pn |
 | 10 GHz feedthrough, worst of 10 seeds (dB), own | at least 25 | 14.9 | 12.9 | 15.6 | spurs |
@@ -91,7 +91,13 @@ The spurs rows run their ten seeds at tt in `signoff run`. The same seeds
 at slow and fast were run outside CI (`signoff sim signoff/hogdub.toml
 spurs --corner slow,fast --samples 10`) and give the slow and fast columns
 of those rows. That run was made before the trim drivers were scaled with
-their loads, which the spurs bench holds static at code 10000.
+their loads, which the spurs bench holds static at code 10000. The sense
+offset too is judged on its ten seeds at tt alone; its slow and fast
+columns come from the same seeds run outside CI on commit e47e97d
+(`signoff sim signoff/crossings/crossings.toml settle --corner slow
+--samples 10`, and the same at fast). The seeds give -0.10 to +0.26 deg
+at slow and -0.95 to +1.14 deg at fast, because the preamp gain there is 11.6 and the comparator's own
+offset spreads with 4.7 mV sigma (Hogdub design failures, 4.19).
 
 Three rows are missed and stand in `signoff/pending`, so the verdict of
 `signoff/hogdub.toml` is SIGNOFF OPEN. The output at the slow corner at
@@ -106,7 +112,9 @@ of each device's gate length leaks the 10 GHz drive through the doubler.
 The Hogdub design failures (sections 4 to 6) give each with its attempts.
 The sense settling once read 10 ns at slow, because a buf_1 driver on every
 trim bit let the step from 01111 to 10000 glitch the DC term, and it is met
-since the drivers scale with their switch loads (failures, 4.18).
+since the drivers scale with their switch loads (failures, 4.18). The
+figures above come from the sign-off run of commit 613bcd4, after the
+comparator's input pair was cut from 16 to 4 um (failures, 3.6).
 
 The drawn core's own configuration, `signoff/core.toml`, passes: DRC with
 the kit's KLayout deck, netgen LVS, extraction and its trim span on the
@@ -150,7 +158,9 @@ trim drivers were scaled with their loads (the sense deck at the five
 crossings, `signoff sim signoff/crossings/crossings.toml sense --samples 0`,
 which `make crossings` now runs as its settle bench), and the
 other rows come from the run before that change, whose benches hold each
-code static while they measure.
+code static while they measure. Both runs were made before the
+comparator's input pair was cut to 4 um, which shortened the sense
+settling at the sign-off corners by 0.09 to 0.19 ns.
 
 | Figure | slow-hot | fast-cold | fast-hot-low | ss, bcs | ff, wcs |
 |---|---|---|---|---|---|
@@ -178,36 +188,38 @@ The trim step is missed at every crossing, as at the corners.
 `make mc SEEDS=20` ran the top bench with a static baseband on the nominal
 devices and on 20 fixed-seed mismatch samples at each of tt, slow and fast,
 with the core drawn and extracted (commit 934838c). It took 2 h 32 min on six
-jobs and 638 CPU-minutes (`/usr/bin/time`). Its figures are summarised in
-the following table, taken over the 20 samples of each corner.
+jobs and 638 CPU-minutes (`/usr/bin/time`). One sample missed the
+quadrature limit: at fast, seed 20 calibrated to code 8 and left 4.03 deg,
+because each evaluation of the comparator kicked its inputs, which float on
+the coupling caps after the auto-zero, and took two thirds of their
+difference away before the latch resolved (Hogdub design failures, 3.6).
+The comparator's input pair is 4 um wide since, and `make mc CORNERS=fast
+JOBS=4` ran the fast corner again on commit e47e97d (1 h 16 min and 196
+CPU-minutes, with the sign-off run and other simulations sharing the
+machine). tt and slow have not been run again with the new pair, so their
+columns below come from commit 934838c, and `signoff/pending` keeps that
+as mc_rerun. The figures are summarised in the following table, taken over
+the 20 samples of each corner.
 
-| Figure | Limit | tt | slow | fast |
+| Figure | Limit | tt (934838c) | slow (934838c) | fast (e47e97d) |
 |---|---|---|---|---|
-| Trim code | | 14 to 16 | 20 to 23 | 8 to 16 |
-| Quadrature error after calibration (deg) | at most 3 | 0.56 to 1.72 | 0.42 to 1.15 | 0.05 to 4.03 |
-| Output (dBm) | at least -18 | -10.1 to -7.8 | -15.3 to -12.5 | -8.9 to -6.5 |
-| 10 GHz feedthrough (dB) | at least 25 | 17.2 to 55.3 | 15.1 to 42.0 | 18.1 to 42.6 |
+| Trim code | | 14 to 16 | 20 to 23 | 11 to 14 |
+| Quadrature error after calibration (deg) | at most 3 | 0.56 to 1.72 | 0.42 to 1.15 | 0.24 to 1.98 |
+| Output (dBm) | at least -18 | -10.1 to -7.8 | -15.3 to -12.5 | -8.5 to -6.5 |
+| 10 GHz feedthrough (dB) | at least 25 | 17.2 to 55.3 | 15.1 to 42.0 | 18.3 to 42.6 |
 | Samples under 25 dB of feedthrough | | 8 | 10 | 7 |
-| 30 GHz spur (dB) | at least 25 | 38.6 or more | 43.5 or more | 37.6 or more |
+| 30 GHz spur (dB) | at least 25 | 38.6 or more | 43.5 or more | 37.2 or more |
 | Power (mW) | at most 44 at tt | 39.9 to 43.6 | 34.8 to 38.0 | 46.1 to 49.9 |
 
-One sample misses the quadrature limit. At fast, seed 20 calibrates to code
-8 and leaves 4.03 deg, because from code 01100 on the comparator decided
-down with +8.9 to +34.5 mV at its input. The comparator alone, driven from
-ideal sources over 20 seeds at the fast corner in a scratch run, switches
-within -6 to +12 mV. A rerun of the sample shows the comparator's inputs,
-which float on the coupling caps after the auto-zero, kicked up by 0.28 V
-at each evaluation, which takes 20 mV plus two thirds of the input off
-their difference before the latch resolves. The sense bench at fast over
-ten samples, run outside CI, gives offsets of -0.67 to +0.62 deg on nine,
-and on the tenth a threshold beyond the +15 mV at the comparator input that
-its search reached. It is not yet mended, and both stand in
-`signoff/pending` (Hogdub design failures, 3.6). The feedthrough misses
-are those of the spurs rows (section 1).
+With the old pair the fast corner gave codes 8 to 16 and 0.05 to 4.03 deg;
+with the new one the codes gather at 11 to 14 and every sample stays
+within 1.98 deg, which seed 20 leaves. The feedthrough misses are those of
+the spurs rows (section 1).
 
 Each run is listed in the following table, which `make mc-table`
-(`scripts/mc_table.py`) wrote from the runs' logs. Misses names each figure
-outside its limit.
+(`scripts/mc_table.py`) wrote from the runs' logs: the tt and slow rows
+from the run of commit 934838c, the fast rows from that of commit e47e97d.
+Misses names each figure outside its limit.
 
 | Corner | Seed | Code | Residual (deg) | Output (dBm) | 10 GHz (dBc) | 30 GHz (dBc) | Power (mW) | Misses |
 |---|---|---|---|---|---|---|---|---|
@@ -253,27 +265,27 @@ outside its limit.
 | slow | 18 | 22 | 0.59 | -14.14 | 23.81 | 50.76 | 36.51 | feed10_dbc |
 | slow | 19 | 21 | 0.56 | -14.88 | 15.56 | 72.45 | 36.09 | feed10_dbc |
 | slow | 20 | 21 | 1.15 | -13.96 | 20.38 | 46.03 | 35.82 | feed10_dbc |
-| fast | nominal | 13 | 0.47 | -7.37 | 41.51 | 57.77 | 48.09 | none |
-| fast | 1 | 12 | 1.38 | -6.99 | 22.90 | 39.23 | 48.46 | feed10_dbc |
-| fast | 2 | 16 | 1.38 | -8.89 | 18.06 | 37.70 | 46.14 | feed10_dbc |
-| fast | 3 | 11 | 1.62 | -7.08 | 21.87 | 37.65 | 48.28 | feed10_dbc |
-| fast | 4 | 12 | 0.92 | -6.48 | 32.25 | 46.54 | 49.89 | none |
-| fast | 5 | 12 | 0.94 | -6.63 | 33.44 | 52.43 | 49.23 | none |
-| fast | 6 | 14 | 0.05 | -7.33 | 34.13 | 43.72 | 47.94 | none |
-| fast | 7 | 12 | 0.73 | -7.35 | 27.73 | 44.96 | 48.14 | none |
-| fast | 8 | 14 | 0.43 | -7.10 | 42.56 | 54.02 | 48.54 | none |
-| fast | 9 | 12 | 1.09 | -8.07 | 29.47 | 44.00 | 47.18 | none |
-| fast | 10 | 15 | 0.69 | -7.16 | 30.38 | 51.44 | 49.07 | none |
-| fast | 11 | 11 | 1.30 | -8.37 | 39.97 | 51.18 | 46.40 | none |
-| fast | 12 | 10 | 1.94 | -6.90 | 26.30 | 42.35 | 48.22 | none |
-| fast | 13 | 15 | 0.82 | -7.95 | 22.71 | 43.62 | 47.52 | feed10_dbc |
-| fast | 14 | 14 | 0.05 | -7.05 | 29.34 | 41.16 | 49.77 | none |
-| fast | 15 | 15 | 0.89 | -7.58 | 33.20 | 46.48 | 48.26 | none |
-| fast | 16 | 13 | 0.11 | -7.33 | 36.30 | 55.20 | 48.31 | none |
-| fast | 17 | 13 | 0.36 | -8.28 | 24.80 | 43.17 | 47.05 | feed10_dbc |
-| fast | 18 | 11 | 1.83 | -7.43 | 27.08 | 41.83 | 48.13 | none |
-| fast | 19 | 13 | 0.22 | -8.29 | 20.07 | 44.73 | 47.67 | feed10_dbc |
-| fast | 20 | 8 | 4.03 | -7.07 | 24.77 | 40.66 | 47.49 | residual_deg, feed10_dbc |
+| fast | nominal | 13 | 0.47 | -7.37 | 41.37 | 57.34 | 48.08 | none |
+| fast | 1 | 13 | 0.79 | -7.11 | 22.79 | 39.37 | 48.46 | feed10_dbc |
+| fast | 2 | 13 | 0.54 | -8.52 | 18.29 | 37.18 | 46.12 | feed10_dbc |
+| fast | 3 | 12 | 0.95 | -7.19 | 21.80 | 37.73 | 48.28 | feed10_dbc |
+| fast | 4 | 12 | 0.92 | -6.48 | 32.26 | 46.59 | 49.88 | none |
+| fast | 5 | 12 | 0.94 | -6.63 | 33.44 | 52.37 | 49.22 | none |
+| fast | 6 | 13 | 0.56 | -7.22 | 34.28 | 43.69 | 47.92 | none |
+| fast | 7 | 12 | 0.73 | -7.35 | 27.71 | 45.10 | 48.12 | none |
+| fast | 8 | 14 | 0.43 | -7.10 | 42.55 | 53.99 | 48.53 | none |
+| fast | 9 | 13 | 0.51 | -8.19 | 29.30 | 44.04 | 47.17 | none |
+| fast | 10 | 13 | 0.43 | -6.96 | 30.24 | 50.66 | 49.05 | none |
+| fast | 11 | 12 | 0.63 | -8.49 | 39.73 | 50.94 | 46.40 | none |
+| fast | 12 | 12 | 0.69 | -7.12 | 26.09 | 42.48 | 48.23 | none |
+| fast | 13 | 14 | 0.31 | -7.85 | 22.78 | 43.37 | 47.52 | feed10_dbc |
+| fast | 14 | 13 | 0.58 | -6.94 | 29.29 | 40.98 | 49.73 | none |
+| fast | 15 | 13 | 0.24 | -7.38 | 32.89 | 46.06 | 48.24 | none |
+| fast | 16 | 12 | 0.69 | -7.22 | 36.41 | 55.41 | 48.30 | none |
+| fast | 17 | 12 | 0.94 | -8.16 | 24.84 | 43.00 | 47.04 | feed10_dbc |
+| fast | 18 | 12 | 1.17 | -7.55 | 27.02 | 41.87 | 48.13 | none |
+| fast | 19 | 12 | 0.80 | -8.17 | 20.21 | 44.36 | 47.66 | feed10_dbc |
+| fast | 20 | 11 | 1.98 | -7.44 | 24.54 | 41.10 | 47.48 | feed10_dbc |
 
 ## 2. Use
 
