@@ -353,7 +353,7 @@ than the schematic, which `layout/merge.py` undoes.
 CI=true, with a copy of the shared folder beside it and nothing else on
 the machine, took 25.0 minutes on 8 cores and 171 CPU-minutes
 (`/usr/bin/time`). The sense bench is the largest share: 14 runs of
-138 ns of the whole chain at 6 to 8 CPU-minutes each. Its offset search
+138 ns of the whole chain at 6 to 9 minutes each on a full machine. Its offset search
 took six decisions and 130 ns until the comparator's threshold at fast
 needed a 32 mV reach (Hogdub design failures, 3.6); the run before that,
 on commit 9e3361b, took 22.6 minutes and 157 CPU-minutes. The two
