@@ -280,8 +280,9 @@ outside CI, on the extracted core.
        coupling caps, were kicked by its own evaluation, which left
        4.03 deg after calibration. A 4 um comparator input pair halves
        the kick, and make mc at fast on commit e47e97d then leaves 0.24 to
-       1.98 deg over its 20 samples (Hogdub design failures, 3.6; README,
-       section 1.2); tt and slow are not yet run again. Ten sense samples at fast outside CI then give
+       1.98 deg over its 20 samples, and at tt on commit c2893aa 0.53 to
+       1.31 deg (Hogdub design failures, 3.6; README, section 1.2); slow
+       is not yet run again. Ten sense samples at fast outside CI then give
        -0.95 to +1.14 deg, 1.76 deg at 3 sigma (extracted, commit
        e47e97d), within the 3 deg row and over the 0.8 deg aim. The
        comparator's own offset, 4.7 mV sigma at fast against the plan's

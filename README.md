@@ -196,15 +196,16 @@ difference away before the latch resolved (Hogdub design failures, 3.6).
 The comparator's input pair is 4 um wide since, and `make mc CORNERS=fast
 JOBS=4` ran the fast corner again on commit e47e97d (1 h 16 min and 196
 CPU-minutes, with the sign-off run and other simulations sharing the
-machine). tt and slow have not been run again with the new pair, so their
-columns below come from commit 934838c, and `signoff/pending` keeps that
-as mc_rerun. The figures are summarised in the following table, taken over
+machine), and `make mc CORNERS=tt JOBS=8` the tt corner on commit c2893aa,
+whose circuit is that of e47e97d (26 min and 183 CPU-minutes). slow has
+not been run again with the new pair, so its column below comes from
+commit 934838c, and `signoff/pending` keeps that as mc_rerun. The figures are summarised in the following table, taken over
 the 20 samples of each corner.
 
-| Figure | Limit | tt (934838c) | slow (934838c) | fast (e47e97d) |
+| Figure | Limit | tt (c2893aa) | slow (934838c) | fast (e47e97d) |
 |---|---|---|---|---|
 | Trim code | | 14 to 16 | 20 to 23 | 11 to 14 |
-| Quadrature error after calibration (deg) | at most 3 | 0.56 to 1.72 | 0.42 to 1.15 | 0.24 to 1.98 |
+| Quadrature error after calibration (deg) | at most 3 | 0.53 to 1.31 | 0.42 to 1.15 | 0.24 to 1.98 |
 | Output (dBm) | at least -18 | -10.1 to -7.8 | -15.3 to -12.5 | -8.5 to -6.5 |
 | 10 GHz feedthrough (dB) | at least 25 | 17.2 to 55.3 | 15.1 to 42.0 | 18.3 to 42.6 |
 | Samples under 25 dB of feedthrough | | 8 | 10 | 7 |
@@ -213,37 +214,39 @@ the 20 samples of each corner.
 
 With the old pair the fast corner gave codes 8 to 16 and 0.05 to 4.03 deg;
 with the new one the codes gather at 11 to 14 and every sample stays
-within 1.98 deg, which seed 20 leaves. The feedthrough misses are those of
+within 1.98 deg, which seed 20 leaves. At tt the residual moves from 0.56
+to 1.72 deg with the old pair to 0.53 to 1.31 deg. The feedthrough misses are those of
 the spurs rows (section 1).
 
 Each run is listed in the following table, which `make mc-table`
-(`scripts/mc_table.py`) wrote from the runs' logs: the tt and slow rows
-from the run of commit 934838c, the fast rows from that of commit e47e97d.
+(`scripts/mc_table.py`) wrote from the runs' logs: the tt rows from the
+run of commit c2893aa, the slow rows from that of commit 934838c, the fast
+rows from that of commit e47e97d.
 Misses names each figure outside its limit.
 
 | Corner | Seed | Code | Residual (deg) | Output (dBm) | 10 GHz (dBc) | 30 GHz (dBc) | Power (mW) | Misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | nominal | 15 | 0.90 | -8.72 | 39.53 | 58.47 | 41.83 | none |
-| tt | 1 | 15 | 1.31 | -8.54 | 20.65 | 39.45 | 42.14 | feed10_dbc |
-| tt | 2 | 15 | 1.01 | -10.12 | 17.25 | 38.64 | 39.93 | feed10_dbc |
+| tt | nominal | 15 | 0.90 | -8.72 | 39.51 | 58.66 | 41.82 | none |
+| tt | 1 | 15 | 1.31 | -8.54 | 20.65 | 39.52 | 42.14 | feed10_dbc |
+| tt | 2 | 15 | 1.01 | -10.12 | 17.25 | 38.61 | 39.93 | feed10_dbc |
 | tt | 3 | 14 | 1.25 | -8.69 | 20.21 | 38.81 | 41.99 | feed10_dbc |
 | tt | 4 | 15 | 0.78 | -7.82 | 28.01 | 45.39 | 43.58 | none |
-| tt | 5 | 14 | 1.28 | -8.03 | 31.02 | 52.82 | 42.88 | none |
-| tt | 6 | 15 | 1.04 | -8.69 | 35.03 | 46.05 | 41.64 | none |
-| tt | 7 | 15 | 0.56 | -8.94 | 27.91 | 48.25 | 41.75 | none |
-| tt | 8 | 16 | 0.71 | -8.46 | 55.30 | 50.10 | 42.35 | none |
-| tt | 9 | 15 | 0.95 | -9.79 | 27.97 | 45.82 | 40.85 | none |
-| tt | 10 | 15 | 0.87 | -8.14 | 33.88 | 61.93 | 42.76 | none |
-| tt | 11 | 14 | 0.92 | -10.09 | 37.34 | 54.86 | 40.29 | none |
-| tt | 12 | 14 | 1.03 | -8.53 | 23.36 | 41.45 | 41.85 | feed10_dbc |
-| tt | 13 | 15 | 0.72 | -9.20 | 22.24 | 46.03 | 41.25 | feed10_dbc |
-| tt | 14 | 15 | 1.06 | -8.40 | 29.08 | 41.32 | 43.41 | none |
-| tt | 15 | 15 | 0.62 | -8.67 | 34.81 | 47.61 | 41.96 | none |
+| tt | 5 | 14 | 1.28 | -8.03 | 31.02 | 52.94 | 42.87 | none |
+| tt | 6 | 15 | 1.04 | -8.69 | 35.02 | 46.08 | 41.63 | none |
+| tt | 7 | 15 | 0.56 | -8.94 | 27.91 | 48.25 | 41.74 | none |
+| tt | 8 | 16 | 0.71 | -8.46 | 55.32 | 50.17 | 42.34 | none |
+| tt | 9 | 15 | 0.95 | -9.79 | 27.97 | 45.84 | 40.85 | none |
+| tt | 10 | 15 | 0.87 | -8.14 | 33.89 | 61.53 | 42.76 | none |
+| tt | 11 | 14 | 0.92 | -10.09 | 37.34 | 54.78 | 40.29 | none |
+| tt | 12 | 15 | 0.53 | -8.64 | 23.30 | 41.63 | 41.85 | feed10_dbc |
+| tt | 13 | 15 | 0.72 | -9.19 | 22.28 | 46.18 | 41.24 | feed10_dbc |
+| tt | 14 | 15 | 1.06 | -8.40 | 29.07 | 41.33 | 43.40 | none |
+| tt | 15 | 15 | 0.62 | -8.67 | 34.81 | 47.67 | 41.95 | none |
 | tt | 16 | 14 | 1.01 | -8.78 | 31.53 | 55.21 | 42.04 | none |
-| tt | 17 | 15 | 0.80 | -9.86 | 23.55 | 43.50 | 40.73 | feed10_dbc |
-| tt | 18 | 15 | 1.05 | -9.08 | 26.00 | 43.46 | 41.81 | none |
-| tt | 19 | 15 | 0.62 | -9.83 | 17.38 | 46.28 | 41.42 | feed10_dbc |
-| tt | 20 | 14 | 1.72 | -8.97 | 23.13 | 41.31 | 41.17 | feed10_dbc |
+| tt | 17 | 15 | 0.80 | -9.86 | 23.56 | 43.42 | 40.72 | feed10_dbc |
+| tt | 18 | 15 | 1.05 | -9.08 | 26.01 | 43.55 | 41.81 | none |
+| tt | 19 | 15 | 0.62 | -9.83 | 17.38 | 46.29 | 41.42 | feed10_dbc |
+| tt | 20 | 15 | 1.22 | -9.08 | 23.07 | 41.44 | 41.17 | feed10_dbc |
 | slow | nominal | 21 | 0.82 | -13.43 | 35.77 | 63.44 | 36.54 | none |
 | slow | 1 | 22 | 0.84 | -13.73 | 17.75 | 45.16 | 36.75 | feed10_dbc |
 | slow | 2 | 22 | 0.59 | -15.31 | 15.14 | 46.59 | 34.80 | feed10_dbc |
