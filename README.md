@@ -197,7 +197,7 @@ The comparator's input pair is 4 um wide since, and `make mc CORNERS=fast
 JOBS=4` ran the fast corner again on commit e47e97d (1 h 16 min and 196
 CPU-minutes, with the sign-off run and other simulations sharing the
 machine), and `make mc CORNERS=tt JOBS=8` the tt corner on commit c2893aa,
-whose circuit is that of e47e97d (26 min and 183 CPU-minutes). slow has
+whose circuit is that of e47e97d (26 min and 182 CPU-minutes). slow has
 not been run again with the new pair, so its column below comes from
 commit 934838c, and `signoff/pending` keeps that as mc_rerun. The figures are summarised in the following table, taken over
 the 20 samples of each corner.
