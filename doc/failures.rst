@@ -158,13 +158,14 @@ cause and the fix, or the best figure reached where no fix was found.
    the fast corner calibrated to code 8 and left 4.03 deg against 3. From
    code 01100 on, the comparator decided down with +8.9 to +34.5 mV at its
    input just before each evaluation, while the comparator alone, driven
-   from ideal sources over 20 seeds at fast in a scratch run, switches
+   from ideal sources over 20 seeds at fast in a scratch run of its
+   schematic, switches
    within -6 to +12 mV. Its inputs float on the coupling caps after the
    auto-zero, and a rerun of the sample showed both kicked up by 0.28 V
    within 0.15 ns of each evaluation, with 20 mV plus two thirds of the
    input lost from their difference before the latch resolved. The
    16 um input pair's gate charge set that kick. A scratch bench of the
-   preamp and comparator alone, with a staircase at the preamp input over
+   preamp and comparator schematics alone, with a staircase at the preamp input over
    20 seeds at fast, put the threshold between -3.0 and beyond +3 mV at
    the preamp input (1553 uV sigma). With a 4 um pair the kick is 0.14 V,
    two thirds of the difference survive it, and the same bench gives -1.1
@@ -292,14 +293,14 @@ cause and the fix, or the best figure reached where no fix was found.
 4.19 Comparator offset at the fast corner
    With the kick of 3.6 mended, the comparator's own offset sets the
    sense offset at fast. Alone, from ideal sources over 20 seeds at fast
-   in 1 mV steps (scratch run), it spreads with 4.7 mV sigma against the
+   in 1 mV steps (scratch run, schematic), it spreads with 4.7 mV sigma against the
    3 mV of the plan, and the preamp gain there is 11.6 against 20. A
    10 mV shift in the gate of the input pair or of the NMOS latch pair
    moves the threshold by 10 to 11 mV, and in the PMOS latch pair by
    4 mV, and in a reset switch or a latch inverter by 1 mV at most
    (nominal devices, scratch runs). Those weights and the kit's Vt sigmas
    account for about 3.4 mV; the rest is not yet placed. Four attempts, each over the same 20 seeds at
-   fast in scratch runs: four times the input-pair area (8/1 um) gave
+   fast in scratch runs of the schematics: four times the input-pair area (8/1 um) gave
    4.3 mV; twice the latch pairs gave 4.3 mV; larger latch pairs (24/0.8
    um NMOS, 24/0.4 um PMOS), reset switches (2/0.26 um) and latch
    inverters gave 3.3 mV, and with the preamp 425 uV sigma at its input
