@@ -138,7 +138,9 @@ build/layout/core.spice: build/layout/core.gds layout/merge.py $(wildcard spice/
 	$(SIGNOFF) extract build/layout/magic.toml core --to build/layout/magic
 	$(PYTHON) layout/merge.py build/layout/magic/core.spice $@
 
-core: layout extract
+# The span deck includes spice/hogdub.spice, whose d_cosim model loads the
+# compiled logic, so the logic is built first.
+core: rtl layout extract
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
 # ---------------------------------------------------------------------------
