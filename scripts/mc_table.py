@@ -71,7 +71,7 @@ def main(argv):
     limits = read_limits(argv[2] if len(argv) == 3 else LIMITS_FILE)
     top = Path(argv[1]) / "spec" / "top"
     if not top.is_dir():
-        sys.exit(f"mc_table: no top runs under {top}")
+        sys.exit(f"mc_table: no top runs under {top}; make mc writes them")
     rows = []
     for folder in top.iterdir():
         m = RUN.match(folder.name)
