@@ -49,7 +49,7 @@ define top_run
 	    | { if [ "$(BB_HZ)" = "0.0" ]; then grep -v '^row carrier_suppression, not measured'; else cat; fi; } \
 	    | { if [ "$$power_ok" = 1 ]; then grep -v '^row power, missed'; else cat; fi; }); \
 	if [ $$status -ne 0 ] && ! grep -q 'runs failed\|ngspice:' build/$@.log && [ -z "$$rest" ]; then \
-	    echo "make $@: power is judged at tt ($$tt_power mW), and a static baseband leaves suppression unmeasured"; status=0; \
+	    echo "make $@: power is judged at tt$${tt_power:+ ($$tt_power mW)}, and a static baseband leaves suppression unmeasured"; status=0; \
 	fi; \
 	exit $$status
 endef

@@ -275,14 +275,14 @@ outside CI, on the extracted core.
      - sense.offset_deg over ten samples at tt
      - 0.69 deg at 3 sigma over ten samples at tt (extracted, sign-off
        run of commit 613bcd4), within the 0.8 deg aim and the 3 deg row.
-       make mc SEEDS=20
-       found one sample at fast whose comparator inputs, floating on the
-       coupling caps, were kicked by its own evaluation, which left
-       4.03 deg after calibration. A 4 um comparator input pair halves
-       the kick, and make mc at fast on commit e47e97d then leaves 0.24 to
-       1.98 deg over its 20 samples, and at tt on commit c2893aa 0.53 to
-       1.31 deg (Hogdub design failures, 3.6; README, section 1.2); slow
-       is not yet run again. Ten sense samples at fast outside CI then give
+       make mc SEEDS=20 found one sample at fast whose comparator inputs,
+       floating on the coupling caps, were kicked by its own evaluation,
+       which left 4.03 deg after calibration. A 4 um comparator input
+       pair halves the kick, and make mc at fast on commit e47e97d then
+       leaves 0.24 to 1.98 deg over its 20 samples, at tt on commit
+       c2893aa 0.53 to 1.31 deg and at slow on commit 1a1a964 0.42 to
+       1.15 deg (Hogdub design failures, 3.6; README, section 1.2). Ten
+       sense samples at fast outside CI then give
        -0.95 to +1.14 deg, 1.76 deg at 3 sigma (extracted, commit
        e47e97d), within the 3 deg row and over the 0.8 deg aim. The
        comparator's own offset, 4.7 mV sigma at fast against the plan's

@@ -173,7 +173,10 @@ cause and the fix, or the best figure reached where no fix was found.
    Seed 20 at fast, rerun with the 4 um pair on commit e47e97d, calibrates
    to code 11 and leaves 1.98 deg, and make mc CORNERS=fast on that commit
    gives codes 11 to 14 and 0.24 to 1.98 deg over its 20 samples, against
-   codes 8 to 16 and 0.05 to 4.03 deg before. Pairs of the 4 um pair's area but
+   codes 8 to 16 and 0.05 to 4.03 deg before. On the same circuit make mc
+   gives 0.53 to 1.31 deg at tt (commit c2893aa) and 0.42 to 1.15 deg at
+   slow (commit 1a1a964), where every sample takes the code that it took
+   with the 16 um pair. Pairs of the 4 um pair's area but
    shorter (8/0.25 and 12/0.17 um) spread more (1196 and 1527 uV sigma).
    The sense bench's search reached only
    16 mV at the comparator input, which left one sample unread; it now
@@ -423,3 +426,15 @@ cause and the fix, or the best figure reached where no fix was found.
    With the slow-hot settling row on the sense bench, make crossings ran
    each crossing's sense deck a second time at 85 C. The crossings run
    the same deck as a bench named settle, which carries no row.
+
+8. Make targets
+===============
+
+8.1 make core failing on a fresh clone
+   The core's span deck includes spice/hogdub.spice, whose d_cosim model
+   loads build/rtl/cal_logic.vvp, and make core did not build the logic.
+   On a fresh clone of commit 1a1a964 the span runs gave no value ("there
+   is no file ... cal_logic.vvp"), and make core ended in SIGNOFF FAIL,
+   with the MSB fault uncaught for the same reason. make core now builds
+   the logic first. On a fresh clone of commit c2962da, make core
+   alone ended in SIGNOFF PASS in 3.2 minutes and 9.1 CPU-minutes.

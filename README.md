@@ -196,31 +196,34 @@ difference away before the latch resolved (Hogdub design failures, 3.6).
 The comparator's input pair is 4 um wide since, and `make mc CORNERS=fast
 JOBS=4` ran the fast corner again on commit e47e97d (1 h 16 min and 196
 CPU-minutes, with the sign-off run and other simulations sharing the
-machine), and `make mc CORNERS=tt JOBS=8` the tt corner on commit c2893aa,
-whose circuit is that of e47e97d (26 min and 182 CPU-minutes). slow has
-not been run again with the new pair, so its column below comes from
-commit 934838c, and `signoff/pending` keeps that as mc_rerun. The figures are summarised in the following table, taken over
-the 20 samples of each corner.
+machine). `make mc CORNERS=tt JOBS=8` ran the tt corner on commit c2893aa
+(26 min and 182 CPU-minutes), and `make mc CORNERS=slow JOBS=8` the slow
+corner on commit 1a1a964 (26 min and 170 CPU-minutes, with a `make core`
+on another clone sharing the machine for its first 3 minutes); the
+circuit of both commits is that of e47e97d. The figures are summarised in
+the following table, taken over the 20 samples of each corner.
 
-| Figure | Limit | tt (c2893aa) | slow (934838c) | fast (e47e97d) |
+| Figure | Limit | tt (c2893aa) | slow (1a1a964) | fast (e47e97d) |
 |---|---|---|---|---|
 | Trim code | | 14 to 16 | 20 to 23 | 11 to 14 |
 | Quadrature error after calibration (deg) | at most 3 | 0.53 to 1.31 | 0.42 to 1.15 | 0.24 to 1.98 |
 | Output (dBm) | at least -18 | -10.1 to -7.8 | -15.3 to -12.5 | -8.5 to -6.5 |
-| 10 GHz feedthrough (dB) | at least 25 | 17.2 to 55.3 | 15.1 to 42.0 | 18.3 to 42.6 |
+| 10 GHz feedthrough (dB) | at least 25 | 17.2 to 55.3 | 15.1 to 41.9 | 18.3 to 42.6 |
 | Samples under 25 dB of feedthrough | | 8 | 10 | 7 |
-| 30 GHz spur (dB) | at least 25 | 38.6 or more | 43.5 or more | 37.2 or more |
+| 30 GHz spur (dB) | at least 25 | 38.6 or more | 43.6 or more | 37.2 or more |
 | Power (mW) | at most 44 at tt | 39.9 to 43.6 | 34.8 to 38.0 | 46.1 to 49.9 |
 
 With the old pair the fast corner gave codes 8 to 16 and 0.05 to 4.03 deg;
 with the new one the codes gather at 11 to 14 and every sample stays
 within 1.98 deg, which seed 20 leaves. At tt the residual moves from 0.56
-to 1.72 deg with the old pair to 0.53 to 1.31 deg. The feedthrough misses are those of
-the spurs rows (section 1).
+to 1.72 deg with the old pair to 0.53 to 1.31 deg. At slow every sample
+takes the code that it took with the old pair, and the residuals agree
+within 0.01 deg, so at slow the old pair's kick turned no decision. The
+feedthrough misses are those of the spurs rows (section 1).
 
 Each run is listed in the following table, which `make mc-table`
 (`scripts/mc_table.py`) wrote from the runs' logs: the tt rows from the
-run of commit c2893aa, the slow rows from that of commit 934838c, the fast
+run of commit c2893aa, the slow rows from that of commit 1a1a964, the fast
 rows from that of commit e47e97d.
 Misses names each figure outside its limit.
 
@@ -247,27 +250,27 @@ Misses names each figure outside its limit.
 | tt | 18 | 15 | 1.05 | -9.08 | 26.01 | 43.55 | 41.81 | none |
 | tt | 19 | 15 | 0.62 | -9.83 | 17.38 | 46.29 | 41.42 | feed10_dbc |
 | tt | 20 | 15 | 1.22 | -9.08 | 23.07 | 41.44 | 41.17 | feed10_dbc |
-| slow | nominal | 21 | 0.82 | -13.43 | 35.77 | 63.44 | 36.54 | none |
-| slow | 1 | 22 | 0.84 | -13.73 | 17.75 | 45.16 | 36.75 | feed10_dbc |
-| slow | 2 | 22 | 0.59 | -15.31 | 15.14 | 46.59 | 34.80 | feed10_dbc |
-| slow | 3 | 20 | 1.00 | -13.45 | 17.68 | 45.89 | 36.65 | feed10_dbc |
-| slow | 4 | 21 | 0.71 | -12.47 | 24.96 | 51.69 | 38.01 | feed10_dbc |
-| slow | 5 | 20 | 1.05 | -12.99 | 26.98 | 64.01 | 37.24 | none |
-| slow | 6 | 21 | 0.96 | -13.53 | 30.82 | 51.53 | 36.24 | none |
-| slow | 7 | 21 | 0.48 | -13.89 | 25.23 | 57.73 | 36.32 | none |
-| slow | 8 | 23 | 0.69 | -13.28 | 41.96 | 49.50 | 36.94 | none |
-| slow | 9 | 22 | 0.44 | -15.09 | 25.56 | 52.88 | 35.59 | none |
-| slow | 10 | 22 | 0.42 | -12.86 | 30.06 | 59.07 | 37.32 | none |
+| slow | nominal | 21 | 0.82 | -13.44 | 35.96 | 63.71 | 36.54 | none |
+| slow | 1 | 22 | 0.84 | -13.73 | 17.75 | 45.32 | 36.74 | feed10_dbc |
+| slow | 2 | 22 | 0.59 | -15.31 | 15.14 | 46.59 | 34.79 | feed10_dbc |
+| slow | 3 | 20 | 1.00 | -13.45 | 17.67 | 45.87 | 36.64 | feed10_dbc |
+| slow | 4 | 21 | 0.70 | -12.47 | 24.96 | 51.72 | 38.00 | feed10_dbc |
+| slow | 5 | 20 | 1.05 | -12.99 | 26.97 | 63.52 | 37.23 | none |
+| slow | 6 | 21 | 0.96 | -13.53 | 30.82 | 51.64 | 36.23 | none |
+| slow | 7 | 21 | 0.48 | -13.89 | 25.23 | 57.74 | 36.31 | none |
+| slow | 8 | 23 | 0.69 | -13.28 | 41.93 | 49.52 | 36.93 | none |
+| slow | 9 | 22 | 0.44 | -15.09 | 25.57 | 52.88 | 35.58 | none |
+| slow | 10 | 22 | 0.42 | -12.86 | 30.06 | 58.92 | 37.31 | none |
 | slow | 11 | 20 | 0.66 | -14.96 | 36.83 | 58.15 | 35.14 | none |
-| slow | 12 | 21 | 0.53 | -13.37 | 21.60 | 48.24 | 36.50 | feed10_dbc |
-| slow | 13 | 21 | 0.66 | -13.90 | 20.05 | 56.66 | 36.00 | feed10_dbc |
-| slow | 14 | 22 | 0.59 | -13.82 | 26.11 | 43.50 | 37.78 | none |
-| slow | 15 | 21 | 0.53 | -13.39 | 33.25 | 50.48 | 36.54 | none |
-| slow | 16 | 20 | 0.76 | -13.69 | 30.41 | 66.74 | 36.72 | none |
-| slow | 17 | 21 | 0.80 | -14.76 | 21.99 | 48.19 | 35.55 | feed10_dbc |
-| slow | 18 | 22 | 0.59 | -14.14 | 23.81 | 50.76 | 36.51 | feed10_dbc |
-| slow | 19 | 21 | 0.56 | -14.88 | 15.56 | 72.45 | 36.09 | feed10_dbc |
-| slow | 20 | 21 | 1.15 | -13.96 | 20.38 | 46.03 | 35.82 | feed10_dbc |
+| slow | 12 | 21 | 0.53 | -13.37 | 21.61 | 48.23 | 36.49 | feed10_dbc |
+| slow | 13 | 21 | 0.66 | -13.90 | 20.05 | 56.66 | 35.99 | feed10_dbc |
+| slow | 14 | 22 | 0.59 | -13.82 | 26.11 | 43.63 | 37.77 | none |
+| slow | 15 | 21 | 0.53 | -13.39 | 33.25 | 50.49 | 36.53 | none |
+| slow | 16 | 20 | 0.76 | -13.69 | 30.41 | 66.82 | 36.71 | none |
+| slow | 17 | 21 | 0.79 | -14.76 | 21.99 | 48.23 | 35.54 | feed10_dbc |
+| slow | 18 | 22 | 0.59 | -14.14 | 23.81 | 50.92 | 36.50 | feed10_dbc |
+| slow | 19 | 21 | 0.56 | -14.88 | 15.55 | 72.37 | 36.08 | feed10_dbc |
+| slow | 20 | 21 | 1.15 | -13.96 | 20.38 | 46.03 | 35.81 | feed10_dbc |
 | fast | nominal | 13 | 0.47 | -7.37 | 41.37 | 57.34 | 48.08 | none |
 | fast | 1 | 13 | 0.79 | -7.11 | 22.79 | 39.37 | 48.46 | feed10_dbc |
 | fast | 2 | 13 | 0.54 | -8.52 | 18.29 | 37.18 | 46.12 | feed10_dbc |
