@@ -355,14 +355,16 @@ by the 240 wiring capacitors of the extraction. Magic's own extraction,
 with every finger and dummy a device, ran the trim bench 2.5 times slower
 than the schematic, which `layout/merge.py` undoes.
 
-`.ci/run` on a clean clone of commit 6e52f2c with an empty HOME and
+`.ci/run` on a clean clone of commit d1dd01b with an empty HOME and
 CI=true, with a copy of the shared folder beside it and nothing else on
-the machine, took 25.0 minutes on 8 cores and 171 CPU-minutes
-(`/usr/bin/time`). The sense bench is the largest share: 14 runs of
-138 ns of the whole chain at 6 to 9 minutes each on a full machine. Its offset search
-took six decisions and 130 ns until the comparator's threshold at fast
-needed a 32 mV reach (Hogdub design failures, 3.6); the run before that,
-on commit 9e3361b, took 22.6 minutes and 157 CPU-minutes. The two
+the machine, took 22.5 minutes on 8 cores and 155 CPU-minutes
+(`/usr/bin/time`); on commit 6e52f2c, whose circuits and benches are the
+same, it took 25.0 minutes and 171 CPU-minutes. The sense bench is the
+largest share: 14 runs of 138 ns of the whole chain at 6 to 9 minutes
+each on a full machine. Its offset search took six decisions and 130 ns
+until the comparator's threshold at fast needed a 32 mV reach (Hogdub
+design failures, 3.6); the run before that, on commit 9e3361b, took 22.6
+minutes and 157 CPU-minutes. The two
 configurations run side by side, and the MSB fault runs the core's short
 span bench, so the macro's sign-off run is its spec check alone (22
 minutes). Earlier runs took 209 and then 177 CPU-minutes and 32 minutes,
