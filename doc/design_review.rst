@@ -252,12 +252,13 @@ outside CI, on the extracted core.
      - Bench spurs with ten fixed-seed samples at each corner, rows
        spurs_feed10, spurs_spur30 and spurs_suppression.
      - the rows above
-     - Suppression (28.3 dB at worst) and the 30 GHz spur (32.7 dB at
+     - Suppression (27.9 dB at worst) and the 30 GHz spur (32.7 dB at
        worst) are met on every seed at tt, slow and fast (extracted). The
        10 GHz feedthrough falls to 12.9 to 34.6 dB, under 25 dB on 27 of
-       30 samples, after three recorded attempts (Hogdub design failures, 6.1).
-       signoff run takes the samples at tt alone, so slow and fast were
-       run outside CI. Listed in signoff/pending.
+       30 samples, after three recorded attempts (Hogdub design failures,
+       6.1). The rows name the three corners, and signoff run takes the
+       samples at each (Hogdub design failures, 8.2). Listed in
+       signoff/pending.
    * - W8
      - The README put the 500 MHz lines down to the modulator's gate
        capacitance.

@@ -438,3 +438,10 @@ cause and the fix, or the best figure reached where no fix was found.
    with the MSB fault uncaught for the same reason. make core now builds
    the logic first. On a fresh clone of commit c2962da, make core
    alone ended in SIGNOFF PASS in 3.2 minutes and 9.1 CPU-minutes.
+
+8.2 Spurs samples at tt alone
+   The three spurs rows named no corners, so signoff run took their ten
+   samples at the typical corner alone, as 'signoff help spec' says of a
+   row with samples, and slow and fast were run outside CI. A pending
+   line put that down to the tool. The rows now name tt, slow and fast,
+   which adds 20 spurs runs, about 25 CPU-minutes, to the sign-off run.

@@ -85,14 +85,12 @@ specification's.
 | Phase noise at 1 MHz, 20 GHz, Leeson estimate (dBc/Hz) | stretch, at most -95 | -96.2 | -96.0 | -96.5 | pn |
 | 10 GHz feedthrough, worst of 10 seeds (dB), own | at least 25 | 14.9 | 12.9 | 15.6 | spurs |
 | 30 GHz spur, worst of 10 seeds (dB), own | at least 25 | 33.1 | 34.4 | 32.7 | spurs |
-| Suppression, worst of 10 seeds (dB), own | at least 20 | 34.1 | 28.3 | 34.4 | spurs |
+| Suppression, worst of 10 seeds (dB), own | at least 20 | 34.1 | 27.9 | 33.9 | spurs |
 
-The spurs rows run their ten seeds at tt in `signoff run`. The same seeds
-at slow and fast were run outside CI (`signoff sim signoff/hogdub.toml
-spurs --corner slow,fast --samples 10`) and give the slow and fast columns
-of those rows. That run was made before the trim drivers were scaled with
-their loads, which the spurs bench holds static at code 10000. The sense
-offset too is judged on its ten seeds at tt alone; its slow and fast
+The spurs rows name tt, slow and fast, so `signoff run` takes their ten
+seeds at each of the three corners. The sense offset row of the
+specification names no corners, so `signoff run` takes its ten seeds at
+tt alone; its slow and fast
 columns come from the same seeds run outside CI on commit e47e97d
 (`signoff sim signoff/crossings/crossings.toml settle --corner slow
 --samples 10`, and the same at fast). The seeds give -0.10 to +0.26 deg
