@@ -66,6 +66,7 @@ mc: rtl layout extract
 
 # Each seed's code, residual, output and spurs from the last make mc
 mc-table:
+	@mkdir -p build
 	$(PYTHON) scripts/mc_table.py build/mc | tee build/mc.md
 
 tune: rtl layout extract
