@@ -256,9 +256,11 @@ outside CI, on the extracted core.
        worst) are met on every seed at tt, slow and fast (extracted). The
        10 GHz feedthrough falls to 12.9 to 34.6 dB, under 25 dB on 27 of
        30 samples, after three recorded attempts (Hogdub design failures,
-       6.1). The rows name the three corners, and signoff run takes the
-       samples at each (Hogdub design failures, 8.2). Listed in
-       signoff/pending.
+       6.1). signoff run takes the samples at tt alone, because the rows
+       name no other corner; the slow and fast samples come from the
+       sign-off run of commit 5dd8b79, in which the rows named them and
+       which took CI over its CPU budget (Hogdub design failures, 8.2).
+       Listed in signoff/pending.
    * - W8
      - The README put the 500 MHz lines down to the modulator's gate
        capacitance.

@@ -440,8 +440,13 @@ cause and the fix, or the best figure reached where no fix was found.
    alone ended in SIGNOFF PASS in 3.2 minutes and 9.1 CPU-minutes.
 
 8.2 Spurs samples at tt alone
-   The three spurs rows named no corners, so signoff run took their ten
+   The three spurs rows name no corners, so signoff run takes their ten
    samples at the typical corner alone, as 'signoff help spec' says of a
-   row with samples, and slow and fast were run outside CI. A pending
-   line put that down to the tool. The rows now name tt, slow and fast,
-   which adds 20 spurs runs, about 25 CPU-minutes, to the sign-off run.
+   row with samples. A pending line had put that down to the tool. With
+   tt, slow and fast named (commit 5dd8b79), .ci/run passed in 28.5
+   minutes but took 213 CPU-minutes against 200, with a make typ sharing
+   the machine from its 12th minute on. Alone, a signoff sim of those 20
+   samples and two nominal runs took 28 CPU-minutes. The rows name tt
+   alone again, the slow and fast samples run outside CI, and the pending
+   line says why. The sense bench's offset samples, the largest share of
+   CI, are where that time would be found; they are not yet shortened.

@@ -87,10 +87,13 @@ specification's.
 | 30 GHz spur, worst of 10 seeds (dB), own | at least 25 | 33.1 | 34.4 | 32.7 | spurs |
 | Suppression, worst of 10 seeds (dB), own | at least 20 | 34.1 | 27.9 | 33.9 | spurs |
 
-The spurs rows name tt, slow and fast, so `signoff run` takes their ten
-seeds at each of the three corners. The sense offset row of the
-specification names no corners, so `signoff run` takes its ten seeds at
-tt alone; its slow and fast
+The spurs rows name no corner, so `signoff run` takes their ten seeds at
+tt alone. Their slow and fast columns come from the sign-off run of
+commit 5dd8b79, in which the rows named the three corners; that run took
+`.ci/run` over its 200 CPU-minutes, so the rows name tt alone again and
+`signoff/pending` says so (spurs_corners). The sense offset row of the
+specification names no corners either, so `signoff run` takes its ten
+seeds at tt alone; its slow and fast
 columns come from the same seeds run outside CI on commit e47e97d
 (`signoff sim signoff/crossings/crossings.toml settle --corner slow
 --samples 10`, and the same at fast). The seeds give -0.10 to +0.26 deg
