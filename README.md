@@ -356,11 +356,15 @@ by the 240 wiring capacitors of the extraction. Magic's own extraction,
 with every finger and dummy a device, ran the trim bench 2.5 times slower
 than the schematic, which `layout/merge.py` undoes.
 
-`.ci/run` on a clean clone of commit d1dd01b with an empty HOME and
+`.ci/run` on a clean clone of commit c0c83c8 with an empty HOME and
 CI=true, with a copy of the shared folder beside it and nothing else on
-the machine, took 22.5 minutes on 8 cores and 155 CPU-minutes
-(`/usr/bin/time`); on commit 6e52f2c, whose circuits and benches are the
-same, it took 25.0 minutes and 171 CPU-minutes. The sense bench is the
+the machine, took 25.0 minutes on 8 cores and 179 CPU-minutes
+(`/usr/bin/time`). On commits d1dd01b and 6e52f2c, whose circuits,
+benches and rows are the same, it took 22.5 minutes and 155 CPU-minutes,
+and 25.0 minutes and 171 CPU-minutes. With the spurs samples at slow and
+fast as well (commit 5dd8b79) it took 28.5 minutes and 213 CPU-minutes,
+with a `make typ` on another clone sharing the machine from its 12th
+minute on (Hogdub design failures, 8.2). The sense bench is the
 largest share: 14 runs of 138 ns of the whole chain at 6 to 9 minutes
 each on a full machine. Its offset search took six decisions and 130 ns
 until the comparator's threshold at fast needed a 32 mV reach (Hogdub
