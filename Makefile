@@ -15,7 +15,7 @@ SEEDS   ?= 20
 CORNERS ?= tt,slow,fast
 BB_HZ    = $(shell $(PYTHON) -c "import sys; w=sys.argv[1]; s={'k':1e3,'M':1e6,'G':1e9}; print(float(w[:-1])*s[w[-1]] if w[-1] in s else float(w))" $(BB))
 
-.PHONY: all rtl typ corners mc mc-table tune crossings test unit deps signoff layout extract core cal sta clean
+.PHONY: all rtl typ corners mc mc-table tune crossings test unit deps signoff layout extract core cal sta datasheet plots clean
 
 all: rtl
 
@@ -30,6 +30,18 @@ rtl: build/rtl/cal_logic.vvp
 build/rtl/cal_logic.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s cal_logic -o $@ $^
+
+# The start-up search on the model at one corner, each decision printed
+CORNER ?= tt
+
+cal: rtl layout extract
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --out build/cal | tee build/cal.log
+	@grep -E '^(decision|final)' build/cal/spec/cal/$(CORNER)/command.log
+
+# The flow works in build/flow and prints the slacks and violations.
+sta:
+	tclsh flow/flow.tcl
 
 # ---------------------------------------------------------------------------
 # Whole circuit
@@ -145,11 +157,18 @@ core: rtl layout extract
 	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 
 # ---------------------------------------------------------------------------
-# Not built yet
+# Datasheet
 # ---------------------------------------------------------------------------
 
-cal sta:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# Both read the sign-off run that make test leaves in build/signoff.
+datasheet:
+	@test -d build/signoff/hogdub/spec || { echo "make $@: run make test first, its sign-off run is read" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py
+
+plots: build/layout/core.gds
+	@test -d build/signoff/hogdub/spec || { echo "make $@: run make test first, its sign-off run is read" >&2; exit 1; }
+	$(PYTHON) scripts/plot_results.py
+	$(PYTHON_KL) layout/render.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

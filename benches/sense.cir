@@ -16,18 +16,13 @@ Hogdub sense path: trim steps and offset on the whole analog chain
 * (rising edges at 30, 49 and 68 ns) keeps its 5 ns to the deciding falling
 * edge. The comparator is then reset for 5 ns, so that its kickback has
 * decayed when the final level is read, just before the next falling edge.
-* The next code is set at that edge and has 7 ns to settle. From 82 ns the
-* offset search decides 3 ns after each change of the injected current and
-* keeps the full 5 ns of evaluation, which the slow corner needs.
+* The next code is set at that edge and has 7 ns to settle. A mismatch
+* sample replaces this clock and the codes with those of its offset search.
 vclk     clk_in 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 20n 0 20.05n {vdd}
 +                    25n {vdd} 25.05n 0 30n 0 30.05n {vdd}
 +                    35n {vdd} 35.05n 0 37n 0 37.05n {vdd} 42n {vdd} 42.05n 0 49n 0 49.05n {vdd}
 +                    54n {vdd} 54.05n 0 56n 0 56.05n {vdd} 61n {vdd} 61.05n 0 68n 0 68.05n {vdd}
-+                    73n {vdd} 73.05n 0 75n 0 75.05n {vdd} 80n {vdd} 80.05n 0 82n 0 82.05n {vdd}
-+                    85n {vdd} 85.05n 0 90n 0 90.05n {vdd} 93n {vdd} 93.05n 0 98n 0 98.05n {vdd}
-+                    101n {vdd} 101.05n 0 106n 0 106.05n {vdd} 109n {vdd} 109.05n 0 114n 0 114.05n {vdd}
-+                    117n {vdd} 117.05n 0 122n 0 122.05n {vdd} 125n {vdd} 125.05n 0 130n 0
-+                    130.05n {vdd} 133n {vdd} 133.05n 0 138n 0)
++                    73n {vdd} 73.05n 0 75n 0 75.05n {vdd} 80n {vdd} 80.05n 0 82n 0)
 
 * ---------------------------------------------------------------------------
 * Trim code
@@ -49,6 +44,17 @@ vcode0   code0_in 0 pwl(0 0 61.1n 0 61.18n {vdd} 68.1n {vdd} 68.18n 0)
 * It is zero until the search sets it.
 ioffset  xchain.dn xchain.dp dc 0
 
+* ---------------------------------------------------------------------------
+* Mismatch probe
+* ---------------------------------------------------------------------------
+* Two equal devices apart from the chain carry equal currents on nominal
+* models alone, which tells a mismatch sample from a nominal run.
+vprobe   probe_g  0       {vdd}
+vprobe_a probe_g  probe_a 0
+vprobe_b probe_g  probe_b 0
+xprobe_a probe_a  probe_g 0 0 sg13_lv_nmos w=1u l=0.13u
+xprobe_b probe_b  probe_g 0 0 sg13_lv_nmos w=1u l=0.13u
+
 .control
 set num_threads=1
 save v(xchain.sensep) v(xchain.sensen) v(xchain.xpreamp.fp) v(xchain.xpreamp.fn)
@@ -60,9 +66,47 @@ let az_end = 20.15n
 let az_low = az_end + 80p
 alter @vaz[pwl] = [ 0 0 1n $&vsup $&az_end $&vsup $&az_low 0 ]
 
-* first stop at the start of the offset search
-stop when time > 82n
-tran 1p 138n 0 2p
+* ---------------------------------------------------------------------------
+* Nominal run or mismatch sample
+* ---------------------------------------------------------------------------
+* A nominal run is judged on its settling, so it ends before the offset
+* search. A mismatch sample is judged on its offset alone, so it skips the
+* settling steps: 11000 (from 22 ns) and 01000 (from 29.5 ns) are held once
+* each for the DC sensitivity, and the search starts 41 ns earlier, with
+* the comparator held in reset from the auto-zero until its first decision.
+save i(vprobe_a) i(vprobe_b)
+op
+let probe_gap = abs(i(vprobe_a) - i(vprobe_b)) / abs(i(vprobe_a))
+let sample = probe_gap gt 1e-6
+set sample_run = $&sample
+if sample
+  alter @vclk[pwl] = [ 0 0 10n 0 10.05n $&vsup 15n $&vsup 15.05n 0 20n 0 20.05n $&vsup
++   44n $&vsup 44.05n 0 49n 0 49.05n $&vsup 52n $&vsup 52.05n 0 57n 0 57.05n $&vsup
++   60n $&vsup 60.05n 0 65n 0 65.05n $&vsup 68n $&vsup 68.05n 0 73n 0 73.05n $&vsup
++   76n $&vsup 76.05n 0 81n 0 81.05n $&vsup 84n $&vsup 84.05n 0 89n 0 89.05n $&vsup
++   92n $&vsup 92.05n 0 97n 0 ]
+  alter @vcode4[pwl] = [ 0 0 1n $&vsup 29.6n $&vsup 29.68n 0 37.1n 0 37.18n $&vsup ]
+  alter @vcode3[pwl] = [ 0 0 22.1n 0 22.18n $&vsup 37.1n $&vsup 37.18n 0 ]
+  alter @vcode2[pwl] = [ 0 0 1n 0 ]
+  alter @vcode1[pwl] = [ 0 0 1n 0 ]
+  alter @vcode0[pwl] = [ 0 0 1n 0 ]
+  stop when time > 41n
+  tran 1p 97n 0 2p
+else
+  tran 1p 82n 0 2p
+end
+
+* windows of the two runs
+let sample = $sample_run
+if sample
+  let w_11 = 28n
+  let w_01 = 35.5n
+  let t_search = 41n
+else
+  let w_11 = 36n
+  let w_01 = 55n
+  let t_search = 82n
+end
 
 let vc = v(xchain.sensep) - v(xchain.sensen)
 let vf = v(xchain.xpreamp.fp) - v(xchain.xpreamp.fn)
@@ -75,13 +119,13 @@ let vcm = (v(xchain.xpreamp.outp) + v(xchain.xpreamp.outn)) / 2
 * ---------------------------------------------------------------------------
 * The filtered input and the phase are read while the comparator decides,
 * the comparator input at the end of the following reset.
-meas tran in_11 avg vf  from=36n     to=37n
-meas tran in_01 avg vf  from=55n     to=56n
-meas tran in_10 avg vf  from=74n     to=75n
-meas tran cmp_11 avg vc from=41.7n   to=41.95n
-meas tran cmp_01 avg vc from=60.7n   to=60.95n
-meas tran cmp_10 avg vc from=79.7n   to=79.95n
-meas tran cm_10 avg vcm from=74n     to=75n
+let w_end = w_11 + 1n
+meas tran in_11 avg vf  from=$&w_11  to=$&w_end
+let w_end = w_01 + 1n
+meas tran in_01 avg vf  from=$&w_01  to=$&w_end
+let c_from = t_search - 2.3n
+let c_to = t_search - 2.05n
+meas tran cmp_10 avg vc from=$&c_from to=$&c_to
 
 * I-Q phase of the fundamental over ten VCO periods
 let phase_11 = 0
@@ -89,9 +133,9 @@ let phase_01 = 0
 let window = 0
 while window < 2
   if window eq 0
-    let w_start = 36n
+    let w_start = w_11
   else
-    let w_start = 55n
+    let w_start = w_01
   end
   meas tran t_first when vi=0 rise=1 from=$&w_start
   meas tran t_last when vi=0 rise=11 from=$&w_start
@@ -115,8 +159,16 @@ while window < 2
   let window = window + 1
 end
 
-let preamp_gain   = (cmp_11 - cmp_01) / (in_11 - in_01)
 let dc_mv_per_deg = abs(in_11 - in_01) / abs(phase_11 - phase_01) * 1e3
+echo "dc_mv_per_deg = $&dc_mv_per_deg"
+
+if sample eq 0
+
+meas tran in_10 avg vf  from=74n     to=75n
+meas tran cmp_11 avg vc from=41.7n   to=41.95n
+meas tran cmp_01 avg vc from=60.7n   to=60.95n
+meas tran cm_10 avg vcm from=74n     to=75n
+let preamp_gain   = (cmp_11 - cmp_01) / (in_11 - in_01)
 let lsb_cmp       = abs(cmp_11 - cmp_01) / 16
 let band          = lsb_cmp / 4
 let preamp_cm_v   = cm_10
@@ -172,6 +224,17 @@ while step < 3
   let step = step + 1
 end
 
+let lsb_cmp_mv = lsb_cmp * 1e3
+echo "settle_ns = $&settle_ns"
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
+echo "settle_carry_ns = $&settle_carry_ns"
+echo "lsb_cmp_mv = $&lsb_cmp_mv"
+echo "preamp_gain = $&preamp_gain"
+echo "preamp_cm_v = $&preamp_cm_v"
+
+else
+
 * ---------------------------------------------------------------------------
 * Offset search
 * ---------------------------------------------------------------------------
@@ -180,7 +243,9 @@ end
 * injected current needs no calibration. The first guess of its effect
 * (8 mV a microamp at the comparator) is refined from each answer. The
 * search assumes the threshold within 32 mV of zero and fails if an end of
-* that range is never confirmed by a decision.
+* that range is never confirmed by a decision. Each decision falls 3 ns
+* after a change of the current and keeps the full 5 ns of evaluation,
+* which the slow corner needs.
 let lo_v = -32m
 let hi_v = 32m
 let lo_f = 0
@@ -192,7 +257,7 @@ let c_now = cmp_10
 let slope = 8e3
 let decision = 0
 while decision < 7
-  let t_alter  = 82n + 8n * decision
+  let t_alter  = t_search + 8n * decision
   let t_decide = t_alter + 3n
   let t_read   = t_alter + 7.95n
   let target = (lo_v + hi_v) / 2
@@ -244,21 +309,11 @@ if lo_seen * hi_seen eq 0
   let offset_deg = 1e3
 end
 
-* ---------------------------------------------------------------------------
-* Figures
-* ---------------------------------------------------------------------------
-let lsb_cmp_mv = lsb_cmp * 1e3
-echo "settle_ns = $&settle_ns"
-echo "settle_up_ns = $&settle_up_ns"
-echo "settle_down_ns = $&settle_down_ns"
-echo "settle_carry_ns = $&settle_carry_ns"
-echo "lsb_cmp_mv = $&lsb_cmp_mv"
-echo "dc_mv_per_deg = $&dc_mv_per_deg"
-echo "preamp_gain = $&preamp_gain"
-echo "preamp_cm_v = $&preamp_cm_v"
 echo "offset_mv = $&offset_mv"
 echo "offset_deg = $&offset_deg"
 echo "search_mv = $&search_mv"
+
+end
 .endc
 
 .end

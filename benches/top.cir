@@ -52,8 +52,13 @@ let dp = v(xhog.xanalog.dp)
 let dn = v(xhog.xanalog.dn)
 let outp = v(outp)
 let outn = v(outn)
+let trim4 = v(xhog.trim4)
+let trim3 = v(xhog.trim3)
+let trim2 = v(xhog.trim2)
+let trim1 = v(xhog.trim1)
+let trim0 = v(xhog.trim0)
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt ip in qp qn dp dn outp outn
+wrdata top.txt ip in qp qn dp dn outp outn trim4 trim3 trim2 trim1 trim0
 .endc
 .end

@@ -427,6 +427,19 @@ cause and the fix, or the best figure reached where no fix was found.
    each crossing's sense deck a second time at 85 C. The crossings run
    the same deck as a bench named settle, which carries no row.
 
+7.5 Sense samples running the settling steps
+   Every sense run, nominal or mismatch sample, ran the settling steps and
+   the offset search, 138 ns of the whole chain. A mismatch sample is
+   judged on its offset alone and a nominal run on its settling alone. A
+   pair of equal probe devices beside the chain now tells the two apart
+   (their currents differ only on mismatch models). A nominal run ends at
+   82 ns, before the search, and a sample holds 11000 and 01000 once each
+   for the DC sensitivity and starts its search at 41 ns. In signoff sim
+   sense --corner tt --samples 2 the old deck took 1948 CPU-seconds and
+   the new one 1123, with the same settling (3.5875 ns at tt) and offsets
+   of -0.300 and +0.121 deg against -0.253 and +0.119 deg, within the
+   search's resolution of about 0.05 deg.
+
 8. Make targets
 ===============
 

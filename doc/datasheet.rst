@@ -1,0 +1,475 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Hogdub 20 GHz carrier generator datasheet
+.. ---------------------------------------------------------------------------
+
+=========================================================
+Hogdub 20 GHz carrier generator and BPSK modulator
+=========================================================
+
+1. Description
+==============
+
+Hogdub is a K-band carrier generator and BPSK modulator on IHP SG13G2. An
+npn13G2 cross-coupled LC VCO at 10 GHz drives an RC-CR splitter of rppd
+and cap_cmim through emitter followers. The splitter's quadrature phases
+switch a quad of four sg13_lv NMOS devices in triode, which multiplies them
+into a 20 GHz carrier. A second quad commutates the carrier with the
+baseband, and a differential npn13G2 CML buffer drives 50 ohm.
+
+A splitter phase error leaves a DC term at the doubler output (DP-DN),
+about the carrier amplitude times the sine of the error. At power-up that
+term is filtered, amplified by an auto-zeroed two-stage preamp and judged
+by a StrongARM comparator, and a 5-bit successive-approximation search
+sets a binary cap_cmim trim bank on the splitter's I side until the term
+changes sign. The search is synthesisable SystemVerilog on sg13g2_stdcell.
+The core (splitter, trim bank and both quads) is drawn in Magic from the
+kit's device generators. The coil is a lumped model with a Q of 10, placed
+outside the core.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+    VTUNE --+     +------- core ---------------------------------------+
+            v     |                                                     |
+     coil =[VCO]=EF=> splitter ==I/Q==> doubler quad ==> modulator quad ==> CML buffer => OUTP/OUTN
+            ^     |   ^ TRIM[4:0]            |                ^ BBP/BBN  |        (50 ohm diff)
+     IB_VCO-+     +---|----------------------|-------------------------+
+                      |                      v DP/DN
+                    cal_sar <-- CMP -- StrongARM <-- preamp <-- RC low-pass
+                      ^ CLK, RST_N
+
+2. Pins
+=======
+
+The macro is the subcircuit ``hogdub`` in ``spice/hogdub.spice``. Its pins
+are listed in the following table.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - VCC
+     - supply
+     - npn13G2 blocks and the splitter's Q-side bias
+   * - VDD
+     - supply
+     - MOS blocks and calibration logic
+   * - GND
+     - supply
+     - ground
+   * - VTUNE
+     - input
+     - VCO tuning voltage, 0.1 V to VDD - 0.1 V
+   * - IB_VCO
+     - input
+     - VCO bias current, sourced from VCC into an on-chip NMOS diode
+   * - IB_SPL
+     - input
+     - splitter bias current, sourced from VCC into the splitter's replica
+   * - IB_BUF
+     - input
+     - buffer bias current, sourced from VCC into an on-chip NMOS diode
+   * - IB_PRE
+     - output
+     - preamp bias current, drawn to ground from an on-chip PMOS diode
+   * - CLK
+     - input
+     - calibration clock; the logic updates on the rising edge and the
+       comparator evaluates while CLK is low
+   * - RST_N
+     - input
+     - low holds the trim at 10000 and the preamp in auto-zero; the
+       calibration starts on its release
+   * - BBP, BBN
+     - input
+     - baseband, 0 to VDD, on the modulator gates
+   * - OUTP, OUTN
+     - output
+     - 20 GHz carrier, differential into 50 ohm
+   * - DONE
+     - output
+     - high once the fifth decision is taken
+
+3. Operating conditions
+=======================
+
+The conditions under which every figure of this datasheet holds are given
+in the following table. The bias currents come from the host's reference.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 36 12 12 12 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VCC
+     - 1.43
+     - 1.50
+     - 1.58
+     - V
+   * - VDD
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - IB_VCO
+     -
+     - 250
+     -
+     - uA
+   * - IB_SPL
+     -
+     - 150
+     -
+     - uA
+   * - IB_BUF
+     -
+     - 160
+     -
+     - uA
+   * - IB_PRE
+     -
+     - 40
+     -
+     - uA
+   * - CLK frequency, 50 ps edges
+     -
+     - 100
+     -
+     - MHz
+   * - Load, OUTP to OUTN
+     -
+     - 50
+     -
+     - ohm
+   * - VTUNE source resistance
+     -
+     - 1
+     -
+     - kohm
+   * - Baseband source resistance, 50 ps edges
+     -
+     - 50
+     -
+     - ohm
+
+The corners of the specification are listed in the following table.
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 10 12 10 10 10 22
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - VCC (V)
+     - Temp (C)
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.20
+     - 1.50
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.08
+     - 1.43
+     - -20
+     - wcs
+   * - fast
+     - ff
+     - 1.32
+     - 1.58
+     - 85
+     - bcs
+
+4. Calibration sequence
+=======================
+
+The supplies ramp from 0 in 1 ns, and the oscillator reaches 90 % of its
+amplitude within 3 ns. While RST_N is low the trim holds 10000, the
+preamp is auto-zeroed with its inputs shorted and its output offset held
+on the coupling capacitors, and the comparator is held in reset. CLK must
+rise once while RST_N is low, because the flops leave their unknown
+power-up state only on an edge. The events after the release of RST_N are
+listed in the following table, for the simulated sequence (CLK rising at
+10 ns and every 10 ns after, RST_N released at 15 ns).
+
+.. list-table:: Calibration timing
+   :header-rows: 1
+   :widths: 12 60
+
+   * - Time (ns)
+     - Event
+   * - 15
+     - RST_N released
+   * - 20
+     - first rising edge: the auto-zero ends, the comparator leaves reset
+   * - 25
+     - the comparator decides on code 10000
+   * - 30
+     - bit 4 kept or cleared, bit 3 set; the new code settles for 5 ns
+   * - 35, 45, 55, 65
+     - the comparator decides on the code under test
+   * - 40, 50, 60
+     - bits 3, 2 and 1 decided, the next bit set
+   * - 70
+     - bit 0 decided, DONE rises, and the code holds
+
+Each decision keeps the bit under test when the comparator says that the
+DC null lies above the code now applied. The search therefore ends on the
+code just below the null or on the null's own code, so the quantization
+error reaches one whole step. At 100 MHz the search takes 55 ns from the
+release of RST_N. ``make cal CORNER=tt`` runs the same search on the
+model at a corner and prints each decision.
+
+5. Electrical characteristics
+=============================
+
+The figures in this section come from the sign-off run named under each
+table (``make test``, section 8), at the three corners of section 3. Min
+and max are taken over tt, slow and fast, and typ is tt. The top bench
+runs the whole macro with its logic in Icarus (d_cosim): it calibrates
+with the baseband static, measures the carrier from 72 to 80 ns, then
+modulates at 500 MHz. The source column says whether the figure comes
+from the extracted core (the drawn core's capacitance extraction with
+the other blocks as schematics with estimated wire loads), from the
+schematics alone, or from the model.
+
+5.1 Carrier and output
+----------------------
+
+The carrier and output figures are listed in the following table.
+
+.. generated: electrical
+
+.. end: electrical
+
+5.2 Calibration
+---------------
+
+The calibration figures are listed in the following table. The trim
+figures come from a transient that holds each of the 32 codes in turn,
+driven by the VCO with the real loads. The model rows are the worst, the
+mean and the 99th percentile of 200 mismatch draws (section 6).
+
+.. generated: calibration
+
+.. end: calibration
+
+5.3 Mismatch samples
+--------------------
+
+The spurs and the sense offset depend on device mismatch, so they are held
+on fixed-seed mismatch samples of the kit's models, as the following
+table shows. The spurs bench runs the VCO, core and buffer at code 10000
+with a 500 MHz baseband. The sense offset is given as the largest of its
+samples, and the row holds its 3-sigma spread.
+
+.. generated: samples
+
+.. end: samples
+
+5.4 Slow corner at 85 C
+-----------------------
+
+The slow corner is cold. Its hot crossing gave the lowest output and the
+longest settling of the first circuit, so both are held there as rows of
+the project's own, as the following table shows.
+
+.. generated: slow_hot
+
+.. end: slow_hot
+
+6. Calibration accuracy
+=======================
+
+The residual quadrature error after calibration is held over 200 mismatch
+draws at each corner by a real-number model of the calibration
+(``model/``), around the synthesisable search itself. At each corner the
+model bench takes, from its own block runs:
+
+- the I-Q error and the DP-DN DC of every code, from a trim transient,
+- the DC sensitivity and the gap between the DC null and quadrature,
+- the splitter and trim-bank mismatch (a phase shift and five bit-weight
+  errors for each draw) and the doubler's mismatch offset, from 64
+  mismatch copies of the extracted core,
+- the preamp and comparator offset after auto-zero, from 64 mismatch
+  copies of the sense path, and the noise of one decision from .noise,
+  which is an estimate.
+
+Each sigma is taken at the upper bound of its 90 % confidence interval
+over its 64 draws. The model's code is compared with the transistor
+calibration at each corner by the agree bench. Both figures are in the
+table of section 5.2.
+
+7. Crossings
+============
+
+Each block's shortest bench was run at the crossings of the
+specification's ranges, outside CI, with ``make crossings`` on the
+extracted core. The figures are listed in the following table. The
+settling row was recorded with commit 37be28f on the circuit of commit
+934838c, and the other rows with commit 80171ff. The output and spurs
+come from the spurs bench at code 10000 on nominal devices.
+
+.. list-table:: Crossings (extracted core)
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12
+
+   * - Parameter
+     - slow, 85 C
+     - fast, -20 C
+     - fast, 85 C, low supplies
+     - ss, bcs passives
+     - ff, wcs passives
+   * - Start-up to 90 % (ns)
+     - 2.84
+     - 1.88
+     - 2.36
+     - 2.63
+     - 2.28
+   * - Lowest / highest carrier (GHz)
+     - 18.18 / 20.78
+     - 19.33 / 22.32
+     - 19.32 / 22.19
+     - 19.37 / 22.21
+     - 18.10 / 20.85
+   * - Trim span (deg)
+     - 16.16
+     - 20.04
+     - 17.62
+     - 17.18
+     - 19.62
+   * - Largest trim step (deg)
+     - 0.95
+     - 1.29
+     - 1.15
+     - 1.10
+     - 1.20
+   * - DC null (deg)
+     - -0.33
+     - -0.54
+     - -0.24
+     - +0.10
+     - -0.64
+   * - DP-DN at 20 GHz (mV)
+     - 15.8
+     - 22.1
+     - 16.5
+     - 18.4
+     - 17.9
+   * - Output at code 10000 (dBm)
+     - -19.2
+     - -3.6
+     - -10.3
+     - -15.3
+     - -5.8
+   * - 10 GHz / 30 GHz below carrier (dB)
+     - 34.8 / 70.1
+     - 43.9 / 49.4
+     - 39.6 / 60.5
+     - 38.1 / 67.3
+     - 39.9 / 51.2
+   * - Carrier suppression (dB)
+     - 30.0
+     - 44.5
+     - 55.0
+     - 53.3
+     - 23.2
+   * - Sense settling (ns)
+     - 4.22
+     - 3.14
+     - 3.36
+     - 3.29
+     - 4.09
+
+8. Phase noise
+==============
+
+ngspice has no periodic noise analysis, so the phase noise is a Leeson
+estimate. The pn bench takes the noise factor of the oscillator from
+.noise at its operating point (the ratio of the total tank noise to that
+of the coil's loss), the tank amplitude from a short transient and the
+coil Q of 10, and adds 6 dB for the doubling. No flicker corner is
+modelled. The bench's operating point converges only through ngspice's
+transient fallback, so the .noise behind the estimate is not yet checked
+against the running circuit. The figure is the phase noise row of
+section 5.1.
+
+9. Calibration logic
+====================
+
+The search (``rtl/cal_sar.sv``) and the auto-zero phase
+(``rtl/cal_az.sv``) are synthesisable SystemVerilog, joined in
+``rtl/cal_logic.sv``. A self-checking testbench in ``tb/`` runs them
+around the model, and a reset test in Icarus fails on any unknown output
+after reset. ``flow/`` takes the logic through the kit's stock OpenROAD
+flow on sg13g2_stdcell to a routed database, timed at the slow and fast
+Liberty corners with a 5 % derate. The figures are listed in the
+following table.
+
+.. generated: logic
+
+.. end: logic
+
+10. Layout
+==========
+
+The core is drawn by ``layout/core.tcl`` from the kit's generators
+(sg13_lv_nmos, cap_cmim, rppd), with the P and N halves mirrored, each
+quad a common-centroid group with dummies, and the trim units in one
+array with a ring of dummies. It covers 25,763 um2 and passes the kit's
+KLayout DRC and netgen LVS in ``signoff/core.toml``. Its own row, the
+trim span of the extracted core from a bench that holds codes 0 and 31
+alone, is listed in the following table.
+
+.. generated: core
+
+.. end: core
+
+.. image:: core_layout.png
+
+11. Curves
+==========
+
+The curves below are drawn by ``scripts/plot_results.py`` from the
+sign-off run of section 5.
+
+.. image:: tuning_curve.png
+
+.. image:: trim_curve.png
+
+.. image:: spectrum.png
+
+.. image:: calibration_trace.png
+
+.. image:: residual_histogram.png
+
+12. Open items
+==============
+
+The rows that the design does not yet meet stand in ``signoff/pending``
+with their best figures, so the macro's sign-off verdict is SIGNOFF OPEN
+and no release is cut. They are listed in the following table.
+
+.. list-table:: Rows not met
+   :header-rows: 1
+   :widths: 26 20 40
+
+   * - Row
+     - Limit
+     - Best figure and cause
