@@ -70,28 +70,26 @@ alter @vaz[pwl] = [ 0 0 1n $&vsup $&az_end $&vsup $&az_low 0 ]
 * Nominal run or mismatch sample
 * ---------------------------------------------------------------------------
 * A nominal run is judged on its settling, so it ends before the offset
-* search. A mismatch sample is judged on its offset alone, so it skips the
-* settling steps: 11000 (from 22 ns) and 01000 (from 29.5 ns) are held once
-* each for the DC sensitivity, and the search starts 41 ns earlier, with
-* the comparator held in reset from the auto-zero until its first decision.
+* search. A mismatch sample is judged on its offset alone. It first holds
+* 11000 and 01000 for 6.5 ns each after a short auto-zero, for the DC
+* sensitivity with the carrier, and then runs the offset search in a second
+* run with the VCO bias off, because without the carrier the chain
+* simulates in a fraction of the time. The preamp is auto-zeroed in that
+* run at the DC level that it then judges.
 save i(vprobe_a) i(vprobe_b)
 op
 let probe_gap = abs(i(vprobe_a) - i(vprobe_b)) / abs(i(vprobe_a))
 let sample = probe_gap gt 1e-6
 set sample_run = $&sample
 if sample
-  alter @vclk[pwl] = [ 0 0 10n 0 10.05n $&vsup 15n $&vsup 15.05n 0 20n 0 20.05n $&vsup
-+   44n $&vsup 44.05n 0 49n 0 49.05n $&vsup 52n $&vsup 52.05n 0 57n 0 57.05n $&vsup
-+   60n $&vsup 60.05n 0 65n 0 65.05n $&vsup 68n $&vsup 68.05n 0 73n 0 73.05n $&vsup
-+   76n $&vsup 76.05n 0 81n 0 81.05n $&vsup 84n $&vsup 84.05n 0 89n 0 89.05n $&vsup
-+   92n $&vsup 92.05n 0 97n 0 ]
-  alter @vcode4[pwl] = [ 0 0 1n $&vsup 29.6n $&vsup 29.68n 0 37.1n 0 37.18n $&vsup ]
-  alter @vcode3[pwl] = [ 0 0 22.1n 0 22.18n $&vsup 37.1n $&vsup 37.18n 0 ]
+  alter @vaz[pwl] = [ 0 0 1n $&vsup 10.15n $&vsup 10.23n 0 ]
+  alter @vclk[pwl] = [ 0 0 10n 0 10.05n $&vsup ]
+  alter @vcode4[pwl] = [ 0 0 1n $&vsup 17.6n $&vsup 17.68n 0 ]
+  alter @vcode3[pwl] = [ 0 0 11.1n 0 11.18n $&vsup ]
   alter @vcode2[pwl] = [ 0 0 1n 0 ]
   alter @vcode1[pwl] = [ 0 0 1n 0 ]
   alter @vcode0[pwl] = [ 0 0 1n 0 ]
-  stop when time > 41n
-  tran 1p 97n 0 2p
+  tran 1p 25n 0 2p
 else
   tran 1p 82n 0 2p
 end
@@ -99,8 +97,8 @@ end
 * windows of the two runs
 let sample = $sample_run
 if sample
-  let w_11 = 28n
-  let w_01 = 35.5n
+  let w_11 = 16.5n
+  let w_01 = 23n
   let t_search = 41n
 else
   let w_11 = 36n
@@ -123,9 +121,6 @@ let w_end = w_11 + 1n
 meas tran in_11 avg vf  from=$&w_11  to=$&w_end
 let w_end = w_01 + 1n
 meas tran in_01 avg vf  from=$&w_01  to=$&w_end
-let c_from = t_search - 2.3n
-let c_to = t_search - 2.05n
-meas tran cmp_10 avg vc from=$&c_from to=$&c_to
 
 * I-Q phase of the fundamental over ten VCO periods
 let phase_11 = 0
@@ -161,8 +156,11 @@ end
 
 let dc_mv_per_deg = abs(in_11 - in_01) / abs(phase_11 - phase_01) * 1e3
 echo "dc_mv_per_deg = $&dc_mv_per_deg"
+set sensitivity = $&dc_mv_per_deg
 
 if sample eq 0
+
+meas tran cmp_10 avg vc from=79.7n   to=79.95n
 
 meas tran in_10 avg vf  from=74n     to=75n
 meas tran cmp_11 avg vc from=41.7n   to=41.95n
@@ -246,6 +244,22 @@ else
 * that range is never confirmed by a decision. Each decision falls 3 ns
 * after a change of the current and keeps the full 5 ns of evaluation,
 * which the slow corner needs.
+alter @ivco[pwl] = [ 0 0 1n 0 ]
+alter @vaz[pwl] = [ 0 0 1n $&vsup 20.15n $&vsup 20.23n 0 ]
+alter @vclk[pwl] = [ 0 0 10n 0 10.05n $&vsup 15n $&vsup 15.05n 0 20n 0 20.05n $&vsup
++   44n $&vsup 44.05n 0 49n 0 49.05n $&vsup 52n $&vsup 52.05n 0 57n 0 57.05n $&vsup
++   60n $&vsup 60.05n 0 65n 0 65.05n $&vsup 68n $&vsup 68.05n 0 73n 0 73.05n $&vsup
++   76n $&vsup 76.05n 0 81n 0 81.05n $&vsup 84n $&vsup 84.05n 0 89n 0 89.05n $&vsup
++   92n $&vsup 92.05n 0 97n 0 ]
+alter @vcode3[pwl] = [ 0 0 1n 0 ]
+alter @vcode4[pwl] = [ 0 0 1n $&vsup ]
+stop when time > 41n
+tran 1p 97n 0 20p
+let dc_mv_per_deg = $sensitivity
+let t_search = 41n
+let vc = v(xchain.sensep) - v(xchain.sensen)
+meas tran cmp_10 avg vc from=38.7n to=38.95n
+
 let lo_v = -32m
 let hi_v = 32m
 let lo_f = 0

@@ -61,7 +61,13 @@ state of the circuit as it now stands, with the core drawn and extracted.
      - The trim bench is a transient driven by the VCO with real loads,
        phase by FFT at the VCO frequency.
      - trim bench; agree.code_diff_lsb
-     - Trim bench built as planned. The agree bench is not built yet.
+     - Trim bench built as planned. The agree bench runs the macro's
+       calibration and the model on its own trim transient at each
+       corner. The codes are 15 and 15 at tt, 21 and 22 at slow and 13
+       and 13 at fast (transistors and model, sign-off run of commit
+       93fd29d), within the 1 LSB row. At slow the fourth decision
+       differs at code 10110, whose table error lies 0.15 deg below the
+       model's threshold.
    * - R5
      - VQ does not fit under VDD at slow.
      - high
@@ -96,7 +102,12 @@ state of the circuit as it now stands, with the core drawn and extracted.
      - Budget terms added, c above a, the model takes the null offset
        from a VCO-driven run.
      - sense.offset_deg; model.residual_max_deg
-     - The model bench is not built yet.
+     - The model takes the DC null from its own trim transient and the
+       doubler's mismatch offset from 64 VCO-driven copies of the
+       extracted core, 0.25, 0.20 and 0.32 mV sigma at the upper 90 %
+       bound against 1.21, 1.02 and 1.22 mV a degree (tt, slow, fast).
+       The worst residual of 200 draws is 1.83, 1.29 and 2.37 deg, within
+       the 3 deg row (sign-off run of commit 93fd29d).
    * - R9
      - The output row has no margin at slow.
      - high
@@ -113,7 +124,11 @@ state of the circuit as it now stands, with the core drawn and extracted.
      - medium
      - 64 fixed seeds for each block sigma, upper 90 % bound.
      - model bench at slow with two seed sets
-     - Not built yet.
+     - Each sigma comes from 64 fixed-seed draws, at the upper bound of
+       its 90 % interval (1.133 times the sample sigma). At slow the worst
+       residual is 1.2916 deg with seed set 1 and 1.2919 deg with seed
+       set 2 (the model bench outside CI with MODEL_SEED_SET=1 and 2, on
+       the working tree that became commit 93fd29d), within 0.2 deg.
    * - R11
      - CI cannot finish in 30 minutes at the planned run lengths.
      - medium
@@ -123,7 +138,8 @@ state of the circuit as it now stands, with the core drawn and extracted.
      - On the first circuit one top run took 6.9 minutes of CPU on one
        thread at tt, and CI 11 to 14 minutes on 8 cores. With the core
        drawn and extracted, one top run takes 10.3 minutes and CI 31.7
-       minutes on 8 cores and 177 CPU-minutes. See README, section 4.
+       minutes on 8 cores and 177 CPU-minutes. See Hogdub runs outside CI,
+       section 3.
 
 2. Second review
 ================
@@ -156,8 +172,11 @@ with their state.
      - Splitter and trim banks run over fixed mismatch seeds at each
        corner, with each model draw taking a phase shift and trim-bit
        errors from those runs.
-     - Holds for the plan. The model bench is not built yet, and its
-       entry in signoff/pending carries this rule.
+     - Built. Each draw takes a phase shift and five bit-weight errors,
+       with sigmas from 64 copies of the extracted core held at codes 16,
+       0, 1, 3, 7 and 15. The bounds are 0.31, 0.35 and 0.27 deg for the
+       shift and 0.031, 0.046 and 0.035 deg for the largest bit weight
+       (tt, slow, fast, sign-off run of commit 93fd29d).
 
 3. Review of the first whole circuit
 ====================================
@@ -192,7 +211,9 @@ outside CI, on the extracted core.
      - Met at the corners: -0.22, -0.19 and -0.27 deg (tt, slow, fast,
        extracted). At the crossings -0.33 (slow-hot), -0.54 (fast-cold),
        -0.24 (fast-hot, low supply), +0.10 (ss, bcs passives) and -0.64 deg
-       (ff, wcs passives), so three crossings miss the ±0.3 deg aim.
+       (ff, wcs passives), so three crossings miss the ±0.3 deg aim. The
+       model carries the gap of its own trim transient (-0.38, -0.20 and
+       -0.33 deg at tt, slow and fast) into each draw's residual.
    * - W2
      - The doubler ran as a small-signal multiplier with 20 mV at DP/DN.
      - high
@@ -201,8 +222,7 @@ outside CI, on the extracted core.
      - trim.dp_20g_mv, top.pout_dbm
      - DP/DN at 25.6 to 28.8 mV (schematic) and 17.6 to 20.5 mV
        (extracted) against the 40 mV aimed at, missed after three recorded
-       attempts. The output meets -15 dBm at slow, see section 1 of the
-       README.
+       attempts. The output at slow is in the datasheet, section 5.1.
    * - W3
      - The sense low-pass put about 300 ohm on DP and DN at 20 GHz.
      - medium
@@ -284,13 +304,18 @@ outside CI, on the extracted core.
        pair halves the kick, and make mc at fast on commit e47e97d then
        leaves 0.24 to 1.98 deg over its 20 samples, at tt on commit
        c2893aa 0.53 to 1.31 deg and at slow on commit 1a1a964 0.42 to
-       1.15 deg (Hogdub design failures, 3.6; README, section 1.2). Ten
+       1.15 deg (Hogdub design failures, 3.6; Hogdub runs outside CI, section 2). Ten
        sense samples at fast outside CI then give
        -0.95 to +1.14 deg, 1.76 deg at 3 sigma (extracted, commit
        e47e97d), within the 3 deg row and over the 0.8 deg aim. The
        comparator's own offset, 4.7 mV sigma at fast against the plan's
        3 mV, sets it; four sizing attempts are recorded in 4.19 of the
-       same document. Met against the row; the aim at fast is open.
+       same document. Met against the row; the aim at fast is open. The
+       model takes the offset after auto-zero from 64 copies of the sense
+       path: 0.30, 0.15 and 0.81 mV sigma at the upper 90 % bound, or
+       0.25, 0.14 and 0.66 deg (tt, slow, fast, sign-off run of commit
+       93fd29d), and the worst residual of its 200 draws stays within
+       2.37 deg.
 
 3.1 Review of the revised budgets
 ---------------------------------

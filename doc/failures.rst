@@ -433,12 +433,27 @@ cause and the fix, or the best figure reached where no fix was found.
    judged on its offset alone and a nominal run on its settling alone. A
    pair of equal probe devices beside the chain now tells the two apart
    (their currents differ only on mismatch models). A nominal run ends at
-   82 ns, before the search, and a sample holds 11000 and 01000 once each
-   for the DC sensitivity and starts its search at 41 ns. In signoff sim
-   sense --corner tt --samples 2 the old deck took 1948 CPU-seconds and
-   the new one 1123, with the same settling (3.5875 ns at tt) and offsets
-   of -0.300 and +0.121 deg against -0.253 and +0.119 deg, within the
-   search's resolution of about 0.05 deg.
+   82 ns, before the search. A sample first held 11000 and 01000 once each
+   and then searched from 41 ns, 97 ns in all, which cut a signoff sim of
+   one nominal run and two samples at tt from 1948 to 1123 CPU-seconds.
+   In the sign-off run of commit 93fd29d the ten samples still took about
+   58 of the 80 minutes that the sense runs held eight cores. A sample now
+   measures the DC sensitivity with the carrier in a 25 ns run and then
+   searches in a second run with the VCO bias off, after an auto-zero at
+   that DC level, and takes about 2 minutes on a loaded machine. At tt its
+   offsets are -0.235 and +0.110 deg for seeds 1 and 2, against -0.253 and
+   +0.119 deg from the 138 ns deck, within the search's resolution.
+
+7.6 CI over its budget with the model
+   With the model and agree benches, the logic and flow benches and the
+   comparator fault, .ci/run on a clean clone of commit 93fd29d passed in
+   41 minutes on 8 cores and 270 CPU-minutes, against 30 minutes and 200.
+   Summed over their runs on the loaded machine, the model runs took 25
+   minutes, the agree runs 30, the sense runs 80, the top runs 41, the
+   trim runs 25 and the tune runs 14, and the faults 10 minutes of wall
+   time. The sense samples were shortened again (7.5), and the comparator
+   fault's copies start from the nominal threshold (9.5). The rest stands
+   in signoff/pending (ci_budget).
 
 8. Make targets
 ===============
@@ -463,3 +478,35 @@ cause and the fix, or the best figure reached where no fix was found.
    alone again, the slow and fast samples run outside CI, and the pending
    line says why. The sense bench's offset samples, the largest share of
    CI, are where that time would be found; they are not yet shortened.
+
+9. Model
+========
+
+9.1 DC term read low in auto-zero
+   The preamp's input short loads DP-DN with 2.3 kohm, so a trim table
+   taken while the preamp was in auto-zero read the DC term 13 % low. The
+   table's run releases the auto-zero at 8 ns, as a calibration does.
+
+9.2 First turn-on of a trim bit
+   A bit whose switch node had floated since power-up took about 3 ns to
+   settle on its first turn-on, against 0.5 ns after that. The model's
+   table holds code 31 during start-up. In the macro each bit under test
+   turns on for the first time, so at slow the transistors and the model
+   differ at the fourth decision (code 10110, 0.15 deg below the model's
+   threshold) and their codes by one LSB.
+
+9.3 Many copies in one deck
+   Sixteen core copies in one deck took three times as long as eight, and
+   64 sense copies in one deck 2.7 times the CPU time of 64 single decks,
+   because every copy pays for the others' small time steps. Each copy
+   runs in a deck of its own.
+
+9.4 vvp crash on automatic tasks
+   vvp 13 crashed on automatic tasks that pass wide keys or call
+   $dist_normal. The model's tasks are static.
+
+9.5 Sense search from zero under a large offset
+   With the comparator's INN device at 2 um (the planted fault), the
+   threshold at fast moved to 18.8 mV, and each copy's search from zero
+   took about 16 decisions. The copies now start from the nominal copy's
+   threshold, which four faulted copies at fast found at 17.4 to 20.2 mV.

@@ -124,7 +124,7 @@ unchanged, because the power at tt is close to its 42 mW target.
 
 The following table compares the first circuit with this one at the top
 bench (``top --at bb=5e8``). The first circuit's
-figures are those of section 1 of the README, taken with a 300 ohm sense tap.
+figures are those of the README's results at that time, taken with a 300 ohm sense tap.
 
 .. list-table::
    :header-rows: 1
@@ -352,5 +352,5 @@ bit 3. The DP/DN amplitude falls by about a quarter from the schematic.
 The spurs bench at tt with ten mismatch samples, run with 6.7 ohm source
 resistors, gave 17.6 to 38.6 dB of 10 GHz feedthrough below the carrier,
 under 25 dB on three samples. The top bench was not run on that version
-of the core. The README gives its runs on the drawn core as it stands
-(sections 1 and 1.2).
+of the core. The datasheet (section 5) and Hogdub runs outside CI
+(section 2) give its runs on the drawn core as it stands.

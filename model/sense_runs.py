@@ -194,7 +194,7 @@ def run(arguments):
     shutil.copy(spiceinit, folder / ".spiceinit")
     cells = folder / "sense_stdcells.spice"
     cells.write_text(standard_cells(stdcells))
-    for stale in list(folder.glob("sense_copy_*")) + [folder / "sense_offsets.txt"]:
+    for stale in list(folder.glob("sense_copy_*")) + list(folder.glob("sense_nominal*")) + [folder / "sense_offsets.txt"]:
         stale.unlink(missing_ok=True)
 
     common = {
@@ -209,6 +209,16 @@ def run(arguments):
     # time steps, so 64 copies in one deck took 2.7 times the CPU time of 64
     # single decks. A single copy keeps the header as given, so a nominal
     # header gives the nominal offset.
+    # The mismatch copies start their searches from the nominal threshold,
+    # which a slip in the sense path can move by tens of millivolts.
+    start_v = 0.0
+    if copies > 1:
+        deck = folder / "sense_nominal.cir"
+        deck.write_text(fill(SEARCH_DECK, dict(common, HEADER=str(header), DECISIONS=str(DECISIONS_MAX),
+                                               REACH=f"{REACH_MV}m", WIDTH=f"{WIDTH_MV}m", TMAX=TMAX,
+                                               START="0")))
+        start_v = copy_offset(run_decks([deck], folder)[deck], deck) / 1e3
+
     decks = []
     nominal = header.read_text()
     for copy in range(copies):
@@ -226,6 +236,7 @@ def run(arguments):
             REACH=f"{REACH_MV}m",
             WIDTH=f"{WIDTH_MV}m",
             TMAX=TMAX,
+            START=f"{start_v:.6g}",
         )))
         decks.append(deck)
     noise = folder / "sense_noise.cir"

@@ -27,8 +27,12 @@ vclk     clk_in 0 pulse({vdd} 0 5n 50p 50p 4.95n 10n)
 vazn     az_n 0 pwl(0 0 0.125n 0 0.205n {vdd})
 
 xpath    vdd_in vcc 0 clk_in az_n sp sn vi q                      sense_path
-vdp      sp vi pwl(0 0 1n 0)
-vdn      sn vi pwl(0 0 1n 0)
+* The search starts from the nominal copy's threshold, applied once the
+* auto-zero has ended, because an input held during the auto-zero moves
+* the threshold by about 2.5 % of that input.
+.param start = @START@
+vdp      sp vi pwl(0 0 0.3n 0 0.35n {start/2})
+vdn      sn vi pwl(0 0 0.3n 0 0.35n {-start/2})
 
 * The operating point goes straight to source stepping. Direct iteration
 * fails on the bias diodes, and after gmin stepping ngspice ends the first
@@ -55,7 +59,8 @@ let width_max     = @WIDTH@
 let ramp          = 50p
 let t_end         = 10n * decisions_max
 
-let x       = 0
+let x       = @START@
+let x_start = x
 let lo      = -reach_limit
 let hi      = reach_limit
 let lo_seen = 0
@@ -113,9 +118,9 @@ while decision < decisions_max
     let x_next = (lo + hi) / 2
   else
     if hi_seen > 0
-      let x_next = -reach
+      let x_next = x_start - reach
     else
-      let x_next = reach
+      let x_next = x_start + reach
     end
     let reach = 2 * reach
     if reach > reach_limit

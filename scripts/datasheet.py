@@ -12,6 +12,7 @@ are kept, and everything between them is rewritten.
 
 import argparse
 import re
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -75,8 +76,8 @@ SAMPLES = [
     ("10 GHz feedthrough, worst sample (dB)", "spurs", "feed10_dbc", "at least 25", "{:.1f}", min),
     ("30 GHz spur, worst sample (dB)", "spurs", "spur30_dbc", "at least 25", "{:.1f}", min),
     ("Carrier suppression, worst sample (dB)", "spurs", "suppression_db", "at least 20", "{:.1f}", min),
-    ("Sense offset, largest sample (deg)", "sense", "offset_deg", "within 3 (3 sigma)", "{:.2f}",
-     lambda values: max(values, key=abs)),
+    ("Sense offset, 3 sigma about the mean (deg)", "sense", "offset_deg", "within 3", "{:.2f}",
+     lambda values: 3 * statistics.stdev(values)),
 ]
 
 SLOW_HOT = [
@@ -184,8 +185,8 @@ def sample_table(missing):
         cells = []
         for corner in CORNERS:
             found = samples(bench, figure, corner)
-            cells.append(f"{shown(worst(found), form)} ({len(found)})" if found else "not run")
-        if all(cell == "not run" for cell in cells):
+            cells.append(f"{shown(worst(found), form)} ({len(found)})" if found else "not in CI")
+        if all(cell == "not in CI" for cell in cells):
             missing.append(f"{bench}.{figure} samples")
         body.append([label, limit] + cells)
     return list_table("Mismatch samples, extracted core (samples in parentheses)",
@@ -216,7 +217,7 @@ def logic_table(missing):
 def core_table(missing):
     body = []
     for corner in CORNERS:
-        number = value("span", "span_deg", corner, CORE)
+        number = value("trim", "span_deg", corner, CORE)
         if number is None:
             missing.append(f"core span at {corner}")
         body.append([corner, shown(number, "{:.2f}")])

@@ -167,3 +167,10 @@ minutes). Earlier runs took 209 and then 177 CPU-minutes and 32 minutes,
 before the drawn core's span row moved to a bench that holds codes 0 and
 31 alone, the slow-hot output row to the spurs bench and the MSB fault to
 the core's configuration.
+
+With the calibration model, its agree bench, the logic testbench, the
+OpenROAD flow and the comparator fault added, `.ci/run` on a clean clone
+of commit 93fd29d (empty HOME, CI=true, a read-only copy of the shared
+folder beside it) passed in 41 minutes on 8 cores and 270 CPU-minutes,
+over the 30 minutes and 200 CPU-minutes that CI allows (Hogdub design
+failures, 7.6). `signoff/pending` holds this as ci_budget.
