@@ -510,3 +510,11 @@ cause and the fix, or the best figure reached where no fix was found.
    threshold at fast moved to 18.8 mV, and each copy's search from zero
    took about 16 decisions. The copies now start from the nominal copy's
    threshold, which four faulted copies at fast found at 17.4 to 20.2 mV.
+
+9.6 A copy undecided on its first decision
+   In the CI run of commit 4c3c299 the model bench failed at slow: copy
+   46 of the sense path sat within microvolts of its threshold on its
+   first decision, because its search started at the nominal threshold
+   (+0.02 mV), and the search took an undecided latch before any bracket
+   as an error. An undecided latch after 4.9 ns now ends the search at the
+   input it was given, on any decision. Copy 46 then reads +0.02 mV.

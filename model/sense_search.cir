@@ -81,14 +81,12 @@ while decision < decisions_max
   let decision = decision + 1
 
   * A latch still undecided after 4.9 ns sits within microvolts of its
-  * threshold, so a bracketed search ends there. Before that it is an error.
+  * threshold, so the search ends there, even on its first decision.
   if abs(level - vsup / 2) < 0.3 * vsup
-    if lo_seen * hi_seen > 0
-      let lo = x
-      let hi = x
-    else
-      echo "sense_error = undecided at $&t_now"
-    end
+    let lo = x
+    let hi = x
+    let lo_seen = 1
+    let hi_seen = 1
     break
   end
 

@@ -45,10 +45,10 @@ ELECTRICAL = [
     ("Doubler output at 20 GHz, DP-DN (mV peak)", "top", "dp_20g_mv", "{corner}_bb_*", "", "extracted", "{:.1f}"),
     ("Gain from DP-DN to the load at 20 GHz", "top", "gain_dp_load", "{corner}_bb_*", "", "extracted", "{:.2f}"),
     ("Supply power (mW)", "top", "power_mw", "{corner}_bb_*", "at most 44 at tt", "extracted", "{:.1f}"),
-    ("Oscillator start-up to 90 % (ns)", "startup", "startup_ns", "{corner}", "at most 10", "schematic", "{:.2f}"),
-    ("Tank amplitude (V peak, differential)", "startup", "tank_vpk_v", "{corner}", "", "schematic", "{:.2f}"),
+    ("Oscillator start-up to 90 % (ns)", "startup", "startup_ns", "{corner}", "at most 10", "extracted", "{:.2f}"),
+    ("Tank amplitude (V peak, differential)", "startup", "tank_vpk_v", "{corner}", "", "extracted", "{:.2f}"),
     ("Phase noise at 1 MHz, Leeson estimate (dBc/Hz)", "pn", "pn1m_dbc", "{corner}", "stretch, at most -95",
-     "schematic", "{:.1f}"),
+     "extracted", "{:.1f}"),
 ]
 
 CALIBRATION = [
