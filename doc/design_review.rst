@@ -138,8 +138,10 @@ state of the circuit as it now stands, with the core drawn and extracted.
      - On the first circuit one top run took 6.9 minutes of CPU on one
        thread at tt, and CI 11 to 14 minutes on 8 cores. With the core
        drawn and extracted, one top run takes 10.3 minutes and CI 31.7
-       minutes on 8 cores and 177 CPU-minutes. See Hogdub runs outside CI,
-       section 3.
+       minutes on 8 cores and 177 CPU-minutes. With the model, agree,
+       logic and flow benches and the sense samples run without the
+       carrier, CI on commit 8c2166b took 25.7 minutes on 8 cores and 167
+       CPU-minutes. See Hogdub runs outside CI, section 3.
 
 2. Second review
 ================

@@ -451,9 +451,12 @@ cause and the fix, or the best figure reached where no fix was found.
    Summed over their runs on the loaded machine, the model runs took 25
    minutes, the agree runs 30, the sense runs 80, the top runs 41, the
    trim runs 25 and the tune runs 14, and the faults 10 minutes of wall
-   time. The sense samples were shortened again (7.5), and the comparator
-   fault's copies start from the nominal threshold (9.5). The rest stands
-   in signoff/pending (ci_budget).
+   time, and about 7 minutes of it shared the machine with sense trial
+   runs. The sense samples were shortened again (7.5), and the comparator
+   fault's copies start from the nominal threshold (9.5). On commit
+   8c2166b, with nothing else on the machine, .ci/run passed in 25.7
+   minutes and 167 CPU-minutes (/usr/bin/time), and the sense runs took 28
+   minutes of the eight cores' time instead of 80.
 
 8. Make targets
 ===============

@@ -173,4 +173,8 @@ OpenROAD flow and the comparator fault added, `.ci/run` on a clean clone
 of commit 93fd29d (empty HOME, CI=true, a read-only copy of the shared
 folder beside it) passed in 41 minutes on 8 cores and 270 CPU-minutes,
 over the 30 minutes and 200 CPU-minutes that CI allows (Hogdub design
-failures, 7.6). `signoff/pending` holds this as ci_budget.
+failures, 7.6), with sense trial runs sharing the machine for about 7
+minutes. With the sense samples' offset search run without the carrier,
+`.ci/run` on a clean clone of commit 8c2166b, in the same way and with
+nothing else on the machine, passed in 25.7 minutes on 8 cores and 167
+CPU-minutes.
