@@ -64,8 +64,11 @@ OPEN. A release needs every item of that list closed: the largest trim
 step, the output at the slow corner and 85 C, and the 10 GHz feedthrough
 on every mismatch sample (the datasheet, section 12, gives each with its
 cause), the spurs samples at slow and fast in CI, and a bench that shows
-the buffer's stability. The drawn core's own configuration,
-`signoff/core.toml`, passes DRC, LVS and its trim span row. Runs outside
+the buffer's stability. `signoff run --release` on a clean clone of
+commit 8c2166b ended in SIGNOFF FAIL for `signoff/hogdub.toml`, whose
+spec check failed on exactly those three rows (23 of 26 met, faults 2 of
+2), and in SIGNOFF PASS for `signoff/core.toml`, which passes DRC, LVS
+and its trim span row. Runs outside
 CI (`make mc`, `make crossings`) and the run time of CI are recorded in
 `doc/runs.md`.
 
