@@ -68,9 +68,8 @@ the buffer's stability. `signoff run --release` on a clean clone of
 commit 8c2166b ended in SIGNOFF FAIL for `signoff/hogdub.toml`, whose
 spec check failed on exactly those three rows (23 of 26 met, faults 2 of
 2), and in SIGNOFF PASS for `signoff/core.toml`, which passes DRC, LVS
-and its trim span row. Runs outside
-CI (`make mc`, `make crossings`) and the run time of CI are recorded in
-`doc/runs.md`.
+and its trim span row. Runs outside CI (`make mc`, `make crossings`)
+and the run time of CI are recorded in `doc/runs.md`.
 
 ## 2. Use
 
