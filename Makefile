@@ -165,7 +165,7 @@ datasheet:
 	@test -d build/signoff/hogdub/spec || { echo "make $@: run make test first, its sign-off run is read" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py
 
-plots: build/layout/core.gds
+plots:
 	@test -d build/signoff/hogdub/spec || { echo "make $@: run make test first, its sign-off run is read" >&2; exit 1; }
 	$(PYTHON) scripts/plot_results.py
 	$(PYTHON_KL) layout/render.py build/layout/core.gds doc/core_layout.png

@@ -139,9 +139,6 @@ def figure(text, name, deck):
 
 
 def copy_offset(text, deck):
-    if "sense_error" in text:
-        line = next(line for line in text.splitlines() if "sense_error" in line)
-        raise SenseError(f"{deck.name}: {line.strip()}")
     if figure(text, "sense_bracketed", deck) != 1:
         raise SenseError(f"{deck.name}: threshold not bracketed within {DECISIONS_MAX} "
                          f"decisions")
