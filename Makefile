@@ -89,7 +89,7 @@ CROSSINGS ?= slow_hot,fast_cold,fast_hot_low,ss_bcs,ff_wcs
 
 crossings: rtl layout extract
 	@mkdir -p build
-	$(SIGNOFF) sim signoff/crossings/crossings.toml startup trim carrier settle tune --corner $(CROSSINGS) \
+	$(SIGNOFF) sim signoff/crossings/crossings.toml startup trim carrier settle tune select stability --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings | tee build/crossings.log
 
 # ---------------------------------------------------------------------------
@@ -108,8 +108,8 @@ deps:
 	@$(TEST_PYTHON) -c 'import numpy, pytest' 2>/dev/null || { \
 	    apt-get update -qq && apt-get install -y -qq python3-numpy python3-pytest >/dev/null; }
 
-# The configurations run side by side, because the core's DRC holds one
-# thread for about 14 minutes. Each log is printed once both have ended.
+# The configurations run side by side, because the core's checks and its
+# faults hold one or two threads. Each log is printed once both have ended.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: rtl layout extract

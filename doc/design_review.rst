@@ -359,3 +359,141 @@ listed in the following table with their state.
      - Swapped decisions do not cancel an offset.
      - Auto-zero while RST_N is low.
      - Built, see W9.
+
+4. Review of the drawn core
+===========================
+
+The circuit with its core drawn and extracted was reviewed from its
+netlists, its layout and a clean clone's sign-off run at tt, slow and fast,
+with the top bench at the five crossings. Nine findings followed, listed in
+the following table with the runs that now cover them. Figures marked
+extracted come from the drawn core's extraction with the other blocks as
+schematics. The CI figures come from the sign-off run of commit TBD-CI.
+
+.. list-table:: Findings on the drawn core
+   :header-rows: 1
+   :widths: 5 30 7 26 14 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - X1
+     - The 10 GHz feedthrough was 12.9 to 34.6 dB over 30 spurs samples,
+       set by the doubler's mismatch, with nothing selective after it.
+     - high
+     - The buffer's pre-stage is tuned to 20 GHz with a 10 GHz trap across
+       its load (X9), and the doubler's own ratio is worked out in the
+       Hogdub doubler operating point, section 6.
+     - spurs_feed10 on ten samples at tt, slow and fast
+     - TBD-CI
+   * - X2
+     - The largest trim step, 0.743 deg on the schematic, was 1.01 to
+       1.26 deg on the extracted core.
+     - high
+     - A switch for every unit, a bleed rppd for every unit and other
+       placements were tried (Hogdub design failures, 5.10 to 5.13). The
+       drawn bleed bank gave 0.63 to 0.65 deg but missed the locked span
+       and took 2.5 times the CPU time, so it was not kept.
+     - trim.step_max_deg at tt, slow and fast
+     - Open, in signoff/pending with its best figures.
+   * - X3
+     - At slow, code 31 reached only +2.68 deg past quadrature.
+     - medium
+     - Centring the range is part of the trim redesign of X2, which was
+       not kept.
+     - trim err_code_00_deg and err_code_31_deg; the model's draws
+     - Open. TBD-CI
+   * - X4
+     - The output at slow and 85 C was -20.0 dBm on the top bench and
+       -18.9 dBm on the spurs bench, and the buffer's gain spread from 2.2
+       to 9.4.
+     - high
+     - The tuned pre-stage gives its gain at the carrier with its
+       collectors at VCC and no positive feedback.
+     - output_power_slow_hot; select.gain20 at the corners and crossings
+     - TBD-CI
+   * - X5
+     - The buffer's stability was not shown.
+     - medium
+     - A bench kicks the buffer alone on a passive stand-in for the
+       modulator's output impedance, at one input so that the common mode
+       rings too, and reads the decay over 5 ns.
+     - buffer_stability (decay >= 40 dB) at tt, slow and fast
+     - TBD-CI
+   * - X6
+     - make core failed on a fresh clone, because the span deck loads the
+       compiled logic.
+     - medium
+     - make core builds the logic first (Hogdub design failures, 8.1).
+     - make core alone on a fresh clone
+     - TBD-CORE
+   * - X7
+     - The pending line that put the spurs rows' tt-only samples down to
+       the tool was not true.
+     - medium
+     - The three spurs rows name tt, slow and fast, and the line is gone.
+     - the spurs rows in the sign-off run
+     - TBD-CI
+   * - X8
+     - The pn bench's operating point converged only by ngspice's
+       transient fallback.
+     - medium
+     - Starting guesses on the bias nodes, the fallback switched off, and
+       a check of the bias nodes against the transient's mean (Hogdub
+       design failures, 11.1).
+     - pn_operating_point (10 mV) at tt, slow and fast
+     - TBD-CI
+   * - X9
+     - The buffer gave 8 to 9 dB more gain at 10 GHz than at 20 GHz.
+     - high
+     - The pre-stage load is a lumped 1.58 nH centre-tapped coil with 3
+       kohm across it and a 10 GHz series trap (5 nH, 51 fF), the output
+       pair's cross-coupled capacitors are gone, and a cross-coupled dummy
+       junction neutralizes the pre-stage.
+     - select_rej10, select_rej30 and select_flat at tt, slow and fast;
+       make crossings
+     - TBD-CI
+
+4.1 Review of the revision
+--------------------------
+
+The revision of the plan was read once more from the specification, the
+plan and the circuit by working cases with the kit's numbers. The five
+faults found are listed in the following table with their state.
+
+.. list-table:: Findings on the revision
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Case
+     - Fix
+     - Status
+   * - Y1
+     - A complementary Q-side bank costs gate swing and DC sensitivity.
+     - Only under a budget that keeps c >= 0.11 V and k >= 1 mV per
+       degree at slow.
+     - Worked out and not built (Hogdub design failures, 5.11). TBD-Y1
+   * - Y2
+     - The largest step is a carry, which a second bank repeats.
+     - A switch for every unit at its bottom plate.
+     - Drawn with bleed resistors, its carries came within 7 % of their
+       neighbours, but that drawing was not kept (5.13). The core as
+       drawn keeps its shared switches.
+   * - Y3
+     - One resonator at loaded Q 4 gives about 12 dB, not 15.
+     - Selectivity budgeted from DP/DN to the load, with a second
+       selective element.
+     - The 10 GHz trap is the second element. TBD-Y3
+   * - Y4
+     - The doubler's 30 dB allowance has no lever.
+     - Doubler budgeted at 26 dB, the chain at 15 dB or more.
+     - TBD-Y4
+   * - Y5
+     - CI's CPU budget does not close with the spurs samples at three
+       corners.
+     - Shorter sense samples.
+     - TBD-CPU

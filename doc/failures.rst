@@ -383,6 +383,59 @@ cause and the fix, or the best figure reached where no fix was found.
    left floating, which the MSB fault exposed. Both were fixed in the
    script.
 
+5.10 Steps still falling with a switch for every unit
+   With a switch of two 1.5 um fingers under every 3 x 3 um unit, the
+   schematic gave 24.6 to 26.1 deg of span and a largest step of 1.33 to
+   1.38 deg at tt and slow. The carry was gone, but the first step was 1.57
+   to 1.73 times the mean, because the steps fall as cos² of the I node's
+   lag. The same bank drawn with the old splitter (3 um units, no bleed)
+   passed DRC, LVS and the span row (19.15, 16.97 and 19.16 deg) but gave
+   largest steps of 1.04, 0.96 and 0.95 deg at tt, slow and fast, and the
+   15 to 16 carry read 0.44 of its neighbours at slow, because the opened
+   bottom plates floated. Neither was kept.
+
+5.11 Bank placements compared
+   An ac sweep of the core at 10 GHz and an R-C model with the doubler's
+   load compared placements. rppd and cap_cmim move ±10 % each and together
+   at the corners, so any R-C product moves about ±21 %. A bank on one RC
+   node keeps its span against that only with its angles near 45 deg,
+   where the first step is 1.33 times the mean even with lossless
+   switches. A two-section ladder with the bank on its middle node gave the
+   same optimum, because its span holds only with R1/R2 of 8 or more,
+   which cuts a threefold. A complementary Q-side bank (PMOS switches to
+   VDD, which invert the code without inverters) reached 0.67 deg only with
+   c halved and the range 25 deg off centre, and with c >= 0.11 V and the
+   range centred it gave 0.76 to 0.80 deg even with 2 fF units, which can't
+   be drawn. None was built.
+
+5.12 Bleed resistors on the bottom plates
+   An rppd of 2 to 3 kohm from each unit's bottom plate to ground, in
+   parallel with its switch, makes an off unit a loss rather than a small
+   capacitor, and the loss falls as the code rises. On the schematic
+   (2.6 um units, 62 ohm and 140 fF on the I side, 94 fF and 113 ohm on the
+   Q side) it gave largest steps of 0.698, 0.732 and 0.592 deg at tt, slow
+   and fast and 0.740 at ff with wcs passives, with spans of 16.8 to 18.3
+   deg. A 2.5 kohm bleed and a 2 kohm bleed were also run. The span still
+   grows with the R-C product, so the product of span spread and curvature
+   stayed near 1.35 against the 1.25 that 0.68 deg allows, and DC
+   sensitivity and follower current sat on their limits (1.00 mV per degree
+   and 0.295 of the mean at slow).
+
+5.13 Drawn bleed bank short of span and slow to simulate
+   The bleed bank was drawn (each unit with its switch under the plate and
+   its rppd, one array with a ring of dummies, plates 1.5 um apart, each
+   bit spread over edge and inner slots) and passed DRC and LVS. Its
+   carries came within 7 % of their neighbours and its largest step was
+   0.633 and 0.647 deg at tt and slow. Its span was 15.9, 15.2 and 15.1 deg
+   against the locked 16, because the drawn bottom-plate wiring (the
+   switch's contacts and the gate lines under the plate) is about 2.5 fF
+   a unit against the 0.5 fF budgeted, the DC null was -0.50 deg at tt,
+   and code 0 sat only 4.1 deg below quadrature at fast. Its extraction
+   holds 1378 capacitors against 291, and the trim bench took 2.5 times
+   the CPU time, which the CI budget cannot carry. The drawing and the
+   bleed splitter were not kept, and the core stays as drawn before. The
+   row trim_step stays open with these attempts recorded.
+
 6. Spurs under mismatch
 =======================
 
@@ -471,16 +524,13 @@ cause and the fix, or the best figure reached where no fix was found.
    alone ended in SIGNOFF PASS in 3.2 minutes and 9.1 CPU-minutes.
 
 8.2 Spurs samples at tt alone
-   The three spurs rows name no corners, so signoff run takes their ten
+   The three spurs rows named no corners, so signoff run took their ten
    samples at the typical corner alone, as 'signoff help spec' says of a
-   row with samples. A pending line had put that down to the tool. With
-   tt, slow and fast named (commit 5dd8b79), .ci/run passed in 28.5
-   minutes but took 213 CPU-minutes against 200, with a make typ sharing
-   the machine from its 12th minute on. Alone, a signoff sim of those 20
-   samples and two nominal runs took 28 CPU-minutes. The rows name tt
-   alone again, the slow and fast samples run outside CI, and the pending
-   line says why. The sense bench's offset samples, the largest share of
-   CI, are where that time would be found; they are not yet shortened.
+   row with samples, and a pending line had put that down to the tool.
+   With tt, slow and fast named (commit 5dd8b79), .ci/run took 213
+   CPU-minutes against 200, so the slow and fast samples ran outside CI
+   for a while. The sense bench's offset samples were shortened since
+   (7.5), and the rows now name all three corners in CI.
 
 9. Model
 ========
@@ -521,3 +571,108 @@ cause and the fix, or the best figure reached where no fix was found.
    (+0.02 mV), and the search took an undecided latch before any bracket
    as an error. An undecided latch after 4.9 ns now ends the search at the
    input it was given, on any decision. Copy 46 then reads +0.02 mV.
+
+10. Tuned buffer
+================
+
+10.1 Trap winding floating at DC
+   The first 10 GHz trap, a winding between two series cmim, left its two
+   ends without a DC path, and the operating point stopped on a singular
+   matrix. The trap winding now has its centre on the load coil's tap.
+
+10.2 Tank tuned high
+   With 0.6 nH a side the pre-stage load peaked above 35 GHz, and with
+   1.2 nH at 28 GHz. The devices and windings give only about 45 fF a
+   side, far under the 105 fF that 0.6 nH needs at 20 GHz, and the trap
+   winding above its own resonance lowers the tank's inductance. The coil
+   is 1.58 nH a side with a 5 nH trap winding on 51 fF, which puts the
+   peak at 18.8 to 20.4 GHz over the corners and crossings.
+
+10.3 Tail mirrors short of their ratio
+   Mirrors of 0.13 um length gave tails 13 to 25 % under their ratio at tt
+   and slow, because the reference diode sat at 0.5 V of Vds and the tails
+   at 0.2 to 0.4 V. A rppd in the reference's drain centred tt but pulled
+   the base bias to 0.34 V below VCC, since the base-bias device at 1.2 V
+   of Vds drew 1.8 times IB. Mirrors of 0.5 um hold the tails within 9 %
+   of their ratio over the corners.
+
+10.4 Degeneration bypassed by the tails
+   With a separate tail under each emitter and the degeneration resistor
+   between the emitters, the tails' drain capacitance bypassed the
+   resistor at 20 GHz, so the gain still followed gm. Each pair now has one
+   tail, with the degeneration split into a resistor from each emitter to
+   it, and the tail node is a differential ground.
+
+10.5 Over-neutralized pre-stage
+   Cross-coupled cmim of 2.2 um against Cbc of the Nx=2 pre-stage gave
+   ringing that grew at 18 to 20 GHz at fast once the tank's Q rose, and
+   2.0 um oscillated at fast-cold and at ff with wcs passives, where the
+   cmim is 10 % large and Cbc small. Smaller cmim let the Miller current
+   back onto MP/MN and cut the gain at slow-hot from 3.3 to 2.6. The
+   neutralizing capacitance is now the base-collector junction of a
+   cross-coupled dummy npn at the same Vbc, which tracks Cbc.
+
+10.6 Common-mode oscillation near 19 GHz
+   With every differential test passing, the spurs deck gave -22.2 dBm at
+   slow-hot with 141 mV peak to peak at the load: a common-mode tone of
+   0.3 V at 18.2 GHz (19.3 GHz at fast). The tank's resistor sits across
+   it and carries no common mode, so the common mode rang with the coil's
+   Q of 10, and in common mode each pair acted as a follower loaded by its
+   tail node's capacitance, whose negative input resistance sustained it.
+   A differential kick in a symmetric circuit never excites that mode. The
+   stability deck now kicks one input, and read a sustained 0.37 V at all
+   eight corners before the fix. The 4 pF cmim now holds the output tail
+   at AC ground, and a 12 ohm rppd from the centre tap to VCC damps the
+   common mode alone. The pre-stage tail lost its 2 pF later (10.8), once
+   the coupled load coil had moved the common-mode resonance away from
+   19 GHz. The kick then decays by more than 75 dB in 5 ns at every corner
+   and crossing. A 24 ohm tap resistor put the pre-stage collectors 17 to
+   32 mV below their bases at fast and fast-cold.
+
+10.7 Gain spread over corners
+   The gain from DP/DN to the load at 20 GHz runs from 3.0 at slow-hot to
+   10.5 at fast-cold (3.5:1 against an aim of 2:1). Temperature accounts
+   for 1.3:1 at either process, and ss with wcs passives against ff with
+   bcs passives for 2.7:1 at 85 C, so a bias that cancelled the
+   temperature term would still leave about 2.7:1. The modulator's Ron
+   gives 0.60 at ss against 0.93 at ff, and it works mostly against the
+   modulator's own output capacitance, so a smaller input coupling cap
+   did not change it. Heavier output degeneration (14 ohm with a 60x
+   tail) reached 2.8:1, mostly by tuning the tank above 20 GHz, at the
+   cost of 9 % gain at slow-hot, 2.4 mW and rej30 at 8.1 dB at fast-cold,
+   and was not kept. A Widlar bias earlier moved the spread only from 2.75
+   to 2.63.
+
+10.8 Carrier from the modulator's common mode
+   With the 500 MHz baseband the carrier suppression fell to 21.9 dB on
+   the worst fast sample, against 27.9 dB before the tuned buffer. The
+   modulator's output still held 34 dB, and the pre-stage lost 14 dB of
+   it. The doubler leaves a 20 GHz common mode on DP/DN, which the BPSK
+   quad passes to MP/MN whatever the baseband's sign. The pre-stage
+   amplified it by 5.6, because its tail node was at AC ground and the
+   load coil's common mode resonated near 19 GHz, and the pair's mismatch
+   near that resonance turned about a quarter of it into differential
+   carrier. The load coil is now one centre-tapped winding with coupled
+   halves (k = 0.5), which moves its common-mode resonance to about
+   34 GHz, and the pre-stage tail has no capacitor and reaches its mirror
+   through 9 ohm. The common-mode gain to the pre-stage load is then 1.05
+   to 1.27 over the corners and crossings, and the differential gain is
+   unchanged. The output tail keeps its 4 pF (section 10.6).
+
+11. Phase-noise operating point
+===============================
+
+11.1 Operating point by the transient fallback
+   At the slow corner the pn deck's operating point failed gmin and
+   source stepping, and ngspice found it only by its transient fallback,
+   so the .noise behind the Leeson estimate was taken at a point that may
+   not be settled. Newton from zero fails because the bias diodes start
+   at 0 V, which leaves the HBTs' self-heating undefined, and the
+   comparator's latch sits on its symmetric point. The deck now gives
+   starting guesses for the four bias nodes, the comparator output and the
+   preamp's outputs, switches the fallback off (optran), and compares the
+   bias nodes with the running oscillator's mean over its last 2 ns. The
+   gap is 3.4, 1.5 and 8.0 mV at tt, slow and fast (project row
+   pn_operating_point, 10 mV). The VCO's tail (78 to 103 mV) and DP/DN (-11
+   to -22 mV) move with the carrier's amplitude and are printed apart, and
+   the preamp's outputs follow DP/DN.
