@@ -54,10 +54,16 @@ def read_waveforms(path):
         raise WaveformError(f"{path}: rows do not have {len(names)} columns")
     if not np.all(np.isfinite(rows)):
         raise WaveformError(f"{path}: a value is not finite")
+    # ngspice can take steps shorter than wrdata prints near a breakpoint,
+    # which repeats a time. The last row of a repeated time is kept.
+    steps = np.diff(rows[:, 0])
+    if np.any(steps < 0):
+        raise WaveformError(f"{path}: time falls between rows")
+    rows = rows[np.append(steps > 0, True)]
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two time points")
     columns = dict(zip(names, rows.T))
     columns["time"] = rows[:, 0]
-    if np.any(np.diff(columns["time"]) <= 0):
-        raise WaveformError(f"{path}: time does not rise monotonically")
     return columns
 
 

@@ -149,6 +149,21 @@ def test_dc_null_needs_a_sign_change():
 # Broken inputs
 # ---------------------------------------------------------------------------
 
+def test_repeated_time_keeps_its_last_row(tmp_path):
+    path = tmp_path / "repeat.txt"
+    path.write_text("time out\n0 1\n1e-12 2\n1e-12 3\n2e-12 4\n")
+    columns = spectrum.read_waveforms(path)
+    assert list(columns["time"]) == [0, 1e-12, 2e-12]
+    assert list(columns["out"]) == [1, 3, 4]
+
+
+def test_falling_time_fails(tmp_path):
+    path = tmp_path / "falling.txt"
+    path.write_text("time out\n0 1\n2e-12 2\n1e-12 3\n3e-12 4\n")
+    with pytest.raises(spectrum.WaveformError, match="time falls"):
+        spectrum.read_waveforms(path)
+
+
 @pytest.mark.parametrize("arguments, words", [
     (("tones", CASES / "absent.txt"), "no such waveform file"),
     (("tones", CASES / "garbled.txt"), "not numeric"),

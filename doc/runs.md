@@ -9,20 +9,18 @@ corners. Each names its commit and says what it ran on.
 
 ## 1. Spurs and sense offset samples at slow and fast
 
-The spurs rows and the sense offset row name no corners, so `signoff run`
-takes their ten seeds at tt alone. Their slow and fast figures come from
-runs outside CI. The spurs samples at slow and fast come from the sign-off
-run of commit 5dd8b79, in which the rows named the three corners (worst
-10 GHz feedthrough 12.9 and 15.6 dB, worst 30 GHz spur 34.4 and 32.7 dB,
-worst suppression 27.9 and 33.9 dB at slow and fast). That run took
-`.ci/run` over its 200 CPU-minutes, so the rows name tt alone again and
-`signoff/pending` says so (spurs_corners). The sense offset seeds at slow
-and fast were run on commit e47e97d (`signoff sim
-signoff/crossings/crossings.toml settle --corner slow --samples 10`, and
-the same at fast). They give -0.10 to +0.26 deg at slow (0.35 deg at 3
-sigma) and -0.95 to +1.14 deg at fast (1.76 deg at 3 sigma), because the
-preamp gain there is 11.6 and the comparator's own offset spreads with
-4.7 mV sigma (Hogdub design failures, 4.19).
+The spurs rows name tt, slow and fast, so `signoff run` takes their ten
+seeds at each corner in CI (the datasheet, section 5.3). Until commit
+824a4fa they named tt alone, and their slow and fast figures came from the
+sign-off run of commit 5dd8b79 (worst 10 GHz feedthrough 12.9 and 15.6 dB
+at slow and fast, with the untuned buffer). The sense offset row names no
+corners, so its seeds run at tt in CI. Its seeds at slow and fast were run
+on commit e47e97d (`signoff sim signoff/crossings/crossings.toml settle
+--corner slow --samples 10`, and the same at fast). They give -0.10 to
++0.26 deg at slow (0.35 deg at 3 sigma) and -0.95 to +1.14 deg at fast
+(1.76 deg at 3 sigma), because the preamp gain there is 11.6 and the
+comparator's own offset spreads with 4.7 mV sigma (Hogdub design
+failures, 4.19).
 
 ## 2. Mismatch over the whole circuit
 
