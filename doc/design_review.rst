@@ -215,7 +215,10 @@ outside CI, on the extracted core.
        -0.24 (fast-hot, low supply), +0.10 (ss, bcs passives) and -0.64 deg
        (ff, wcs passives), so three crossings miss the ±0.3 deg aim. The
        model carries the gap of its own trim transient (-0.38, -0.20 and
-       -0.33 deg at tt, slow and fast) into each draw's residual.
+       -0.33 deg at tt, slow and fast) into each draw's residual. With
+       the tuned buffer on MP/MN (sign-off run of commit 824a4fa) the
+       trim bench reads -0.40, -0.25 and -0.31 deg, so tt and fast now
+       miss the aim as well (signoff/pending, dc_null).
    * - W2
      - The doubler ran as a small-signal multiplier with 20 mV at DP/DN.
      - high
@@ -368,7 +371,8 @@ netlists, its layout and a clean clone's sign-off run at tt, slow and fast,
 with the top bench at the five crossings. Nine findings followed, listed in
 the following table with the runs that now cover them. Figures marked
 extracted come from the drawn core's extraction with the other blocks as
-schematics. The CI figures come from the sign-off run of commit TBD-CI.
+schematics. The CI figures come from the sign-off run of commit 824a4fa,
+whose circuit is that of the current commit.
 
 .. list-table:: Findings on the drawn core
    :header-rows: 1
@@ -388,7 +392,11 @@ schematics. The CI figures come from the sign-off run of commit TBD-CI.
        its load (X9), and the doubler's own ratio is worked out in the
        Hogdub doubler operating point, section 6.
      - spurs_feed10 on ten samples at tt, slow and fast
-     - TBD-CI
+     - Met, extracted: worst samples 38.9, 36.1 and 41.0 dB at tt, slow
+       and fast, with the 30 GHz spur at 49.3 dB or more and the
+       suppression at 27.3 dB or more. The doubler's own ratio at one
+       sigma is 26.3, 26.8 and 25.4 dB, so fast is 0.6 dB short of the
+       26 dB budget, and the chain's 17 to 23 dB carry the row.
    * - X2
      - The largest trim step, 0.743 deg on the schematic, was 1.01 to
        1.26 deg on the extracted core.
@@ -405,7 +413,9 @@ schematics. The CI figures come from the sign-off run of commit TBD-CI.
      - Centring the range is part of the trim redesign of X2, which was
        not kept.
      - trim err_code_00_deg and err_code_31_deg; the model's draws
-     - Open. TBD-CI
+     - Open. Codes 0 and 31 sit at -12.84 and +6.37 deg at tt, -14.40
+       and +2.69 at slow and -10.98 and +8.19 at fast (extracted). The
+       model's worst residual over 200 draws stays at 1.27 deg at slow.
    * - X4
      - The output at slow and 85 C was -20.0 dBm on the top bench and
        -18.9 dBm on the spurs bench, and the buffer's gain spread from 2.2
@@ -414,7 +424,11 @@ schematics. The CI figures come from the sign-off run of commit TBD-CI.
      - The tuned pre-stage gives its gain at the carrier with its
        collectors at VCC and no positive feedback.
      - output_power_slow_hot; select.gain20 at the corners and crossings
-     - TBD-CI
+     - Row met: -15.99 dBm at slow and 85 C (spurs bench, code 10000,
+       extracted), against -18. The chain's gain at 20 GHz spreads from
+       3.02 (slow-hot) to 10.54 (fast-cold), 3.5 to 1 against the 2 to 1
+       aimed at, after four recorded attempts (Hogdub design failures,
+       10.7), so that aim is open. Power at tt is 39.7 mW.
    * - X5
      - The buffer's stability was not shown.
      - medium
@@ -422,21 +436,25 @@ schematics. The CI figures come from the sign-off run of commit TBD-CI.
        modulator's output impedance, at one input so that the common mode
        rings too, and reads the decay over 5 ns.
      - buffer_stability (decay >= 40 dB) at tt, slow and fast
-     - TBD-CI
+     - Met: 81.2, 78.0 and 81.1 dB. At the five crossings (commit
+       7310a2a, outside CI) 75.4 to 80.3 dB, 78.9 dB at fast-cold. The
+       version before the common-mode fix read -0.3 dB, so the row fails
+       a buffer that rings on.
    * - X6
      - make core failed on a fresh clone, because the span deck loads the
        compiled logic.
      - medium
      - make core builds the logic first (Hogdub design failures, 8.1).
      - make core alone on a fresh clone
-     - TBD-CORE
+     - Met: on a fresh clone of commit 7310a2a, make core alone ended in
+       SIGNOFF PASS (12 CPU-minutes, run at low priority beside CI).
    * - X7
      - The pending line that put the spurs rows' tt-only samples down to
        the tool was not true.
      - medium
      - The three spurs rows name tt, slow and fast, and the line is gone.
      - the spurs rows in the sign-off run
-     - TBD-CI
+     - Done. Ten samples run at each corner in CI.
    * - X8
      - The pn bench's operating point converged only by ngspice's
        transient fallback.
@@ -445,7 +463,8 @@ schematics. The CI figures come from the sign-off run of commit TBD-CI.
        a check of the bias nodes against the transient's mean (Hogdub
        design failures, 11.1).
      - pn_operating_point (10 mV) at tt, slow and fast
-     - TBD-CI
+     - Met: 3.4, 1.5 and 7.7 mV, and the sign-off log carries no
+       fallback note.
    * - X9
      - The buffer gave 8 to 9 dB more gain at 10 GHz than at 20 GHz.
      - high
@@ -455,7 +474,11 @@ schematics. The CI figures come from the sign-off run of commit TBD-CI.
        junction neutralizes the pre-stage.
      - select_rej10, select_rej30 and select_flat at tt, slow and fast;
        make crossings
-     - TBD-CI
+     - Met at the corners: 21.1, 17.3 and 23.0 dB against 10 GHz, 11.4,
+       13.0 and 10.7 dB against 30 GHz, ripple 0.34, 0.62 and 0.17 dB.
+       At the five crossings (commit 7310a2a, outside CI) 16.2 to 23.5
+       dB, 10.1 to 13.0 dB and at most 0.95 dB. The full make crossings
+       was not run on the tuned buffer.
 
 4.1 Review of the revision
 --------------------------
@@ -476,7 +499,7 @@ faults found are listed in the following table with their state.
      - A complementary Q-side bank costs gate swing and DC sensitivity.
      - Only under a budget that keeps c >= 0.11 V and k >= 1 mV per
        degree at slow.
-     - Worked out and not built (Hogdub design failures, 5.11). TBD-Y1
+     - Worked out and not built (Hogdub design failures, 5.11).
    * - Y2
      - The largest step is a carry, which a second bank repeats.
      - A switch for every unit at its bottom plate.
@@ -487,13 +510,20 @@ faults found are listed in the following table with their state.
      - One resonator at loaded Q 4 gives about 12 dB, not 15.
      - Selectivity budgeted from DP/DN to the load, with a second
        selective element.
-     - The 10 GHz trap is the second element. TBD-Y3
+     - The 10 GHz trap is the second element. The chain gives 17.3 dB
+       at slow and 16.2 dB at slow-hot, so the 15 dB limit holds and the
+       19 dB aim is missed there.
    * - Y4
      - The doubler's 30 dB allowance has no lever.
      - Doubler budgeted at 26 dB, the chain at 15 dB or more.
-     - TBD-Y4
+     - The doubler gives 26.3, 26.8 and 25.4 dB at one sigma (Hogdub
+       doubler operating point, section 6), and the chain 17.3 dB or more
+       at the corners.
    * - Y5
      - CI's CPU budget does not close with the spurs samples at three
        corners.
      - Shorter sense samples.
-     - TBD-CPU
+     - Open. The sense samples run without the carrier in their search,
+       but the tuned buffer makes every bench with the whole chain about
+       1.5 times slower, and .ci/run took 45 minutes and 314 CPU-minutes
+       on commit 824a4fa (signoff/pending, ci_budget).

@@ -367,7 +367,8 @@ cause and the fix, or the best figure reached where no fix was found.
    The top bench at the slow corner at 85 C gives -20.0 dBm on the
    extracted core, against -14.6 dBm on the schematic. The drawn core's
    loads cut the DP/DN amplitude there from 21 to 14.5 mV, and the gain to
-   the load is 2.2. The row stays open.
+   the load is 2.2. The tuned buffer (10.2) lifts it to -15.99 dBm on the
+   spurs bench in the sign-off run of commit 824a4fa, and the row is met.
 
 5.8 Run time of the extracted core
    Magic extracts every finger and every dummy as a device, 165 in all,
@@ -452,7 +453,10 @@ cause and the fix, or the best figure reached where no fix was found.
    three samples with 7 dB less output, and a 15/0.2 um doubler 21.5 to
    36 dB on ten samples with two under 25 dB and carrier suppression down
    to 17.8 dB, so neither was kept. The buffer shaping of 4.17 gained
-   little. The row stays open.
+   little. The tuned buffer (10.2) gives the chain 17 to 23 dB more gain
+   at 20 GHz than at 10 GHz, and the sign-off run of commit 824a4fa reads
+   36.1 dB or more over ten samples at each of tt, slow and fast, so the
+   row is met.
 
 7. Run time
 ===========
@@ -510,6 +514,21 @@ cause and the fix, or the best figure reached where no fix was found.
    8c2166b, with nothing else on the machine, .ci/run passed in 25.7
    minutes and 167 CPU-minutes (/usr/bin/time), and the sense runs took 28
    minutes of the eight cores' time instead of 80.
+
+7.7 CI over its budget with the tuned buffer
+   .ci/run on a clean clone of commit 824a4fa took 45 minutes on 8 cores
+   and 314 CPU-minutes against 30 and 200. Summed over their runs on the
+   loaded machine, the spurs runs took 55 minutes (31 runs, against 10
+   minutes for 11 runs before), the sense runs 53 (31), the agree runs 51
+   (26), the top runs 49 (30), the trim runs 31 (15), the model runs 27
+   (18) and the tune runs 17 (11). The tuned buffer makes every bench
+   that carries the whole chain about 1.5 times slower: one spurs run at
+   tt took 88 CPU-seconds against 59 with the untuned buffer, and one top
+   run 802 to 875 against 566. Most of it comes from the 10 GHz trap: in
+   one set of runs side by side, a spurs run took 65 CPU-seconds without
+   the trap and 81 with it. Taking out the winding
+   capacitors or the neutralizing junctions made it no faster. No cut has
+   been made, and signoff/pending lists the budget (ci_budget).
 
 8. Make targets
 ===============
@@ -571,6 +590,14 @@ cause and the fix, or the best figure reached where no fix was found.
    (+0.02 mV), and the search took an undecided latch before any bracket
    as an error. An undecided latch after 4.9 ns now ends the search at the
    input it was given, on any decision. Copy 46 then reads +0.02 mV.
+
+9.7 A repeated time in the trim table
+   In the CI run of commit 824a4fa the comparator fault's model bench
+   failed at slow, before it could judge the residual: its trim table
+   held six rows at 24.975 ns, because ngspice took steps shorter than
+   wrdata prints near a code edge, and the waveform reader took any time
+   that did not rise as a garbled file. The reader now keeps the last row
+   of a repeated time and still fails on a time that falls.
 
 10. Tuned buffer
 ================

@@ -15,7 +15,8 @@ source swing a, a gate swing c and an overdrive Vov, each output carries a
 2·k·Vov in parallel with the modulator, the buffer input and the sense tap.
 Sections 1 to 4 give figures from the schematics before the core was
 drawn, with 12 ohm source resistors, 2.3 um trim units and a 9.3 um I
-capacitor. Section 5 gives the drawn core, simulated from its extraction.
+capacitor. Sections 5 and 6 give the drawn core, simulated from its
+extraction.
 
 1. Operating point
 ==================
@@ -354,3 +355,143 @@ resistors, gave 17.6 to 38.6 dB of 10 GHz feedthrough below the carrier,
 under 25 dB on three samples. The top bench was not run on that version
 of the core. The datasheet (section 5) and Hogdub runs outside CI
 (section 2) give its runs on the drawn core as it stands.
+
+6. Fundamental rejection at DP/DN
+=================================
+
+The quads cancel the 10 GHz drive only as far as their devices match. For
+one mismatch sample the 10 GHz term at DP/DN, relative to the carrier, is
+about sqrt((δβ·Vov)² + σVt²)/c. The kit draws each instance's gate length
+with a 2 nm sigma (1.54 % at 0.13 um) and its mobility factor with
+0.5 %·um over the square root of the area, which give δβ = 1.60 % for a
+10/0.13 um device, and its threshold with 3.9 mV·um over the square root
+of the area, which gives σVt = 3.42 mV. The following table gives the
+term at one sigma at each corner, with a, c and the smallest Vgs - Vt
+from the trim bench and the chain's gain at 20 GHz over 10 GHz from the
+select bench, both from the sign-off run of commit 824a4fa on the
+extracted core. The resting overdrive is estimated as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - I swing a (V)
+     - 0.110
+     - 0.092
+     - 0.130
+   * - Q swing c (V)
+     - 0.110
+     - 0.116
+     - 0.104
+   * - Smallest Vgs - Vt over a cycle (V)
+     - 0.100
+     - 0.104
+     - 0.110
+   * - Resting overdrive Vov, estimate (V)
+     - 0.256
+     - 0.252
+     - 0.276
+   * - 10 GHz term at one sigma (mV)
+     - 5.33
+     - 5.29
+     - 5.58
+   * - Doubler rejection at one sigma (dB)
+     - 26.3
+     - 26.8
+     - 25.4
+   * - Chain gain at 20 GHz over 10 GHz (dB)
+     - 21.1
+     - 17.3
+     - 23.0
+   * - Expected at the load at one sigma (dB)
+     - 47.4
+     - 44.1
+     - 48.3
+
+The doubler keeps the 26 dB budgeted at tt and slow and is 0.6 dB short
+at fast, where the gate swing is smallest and the overdrive largest. The
+gate-length term is the larger one at every corner (4.0 to 4.4 mV), so a
+wider device would not help much. The output's worst of ten samples at
+each corner, 38.9, 36.1 and 41.0 dB, lies 2.3 to 2.7 times the one-sigma
+term under the expected figure.
+
+7. Trim bank placement
+======================
+
+The placements of the trim bank were worked out against flat steps, span,
+swings, DC sensitivity and follower current before any was drawn
+(Hogdub design failures, 5.10 to 5.13). The one carried furthest keeps the
+bank on the loaded I node, where its steps fall as cos² of the node's lag,
+and gives each unit its own switch and its own 3 kohm rppd from its bottom
+plate to ground, so an off unit loads the node as a loss that falls as
+the code rises, which lifts the upper steps. Its units are 2.6 um, the I
+side 62 ohm and 140 fF and the Q side 94 fF and 113 ohm. The following
+table gives the node and the swings at tt, slow and fast on that
+schematic with the drawn core's estimated wire loads, from scratch runs
+of the working tree before commit 824a4fa. Drawn, the bank missed the
+locked span and took 2.5 times the run time, so the core keeps its earlier
+bank.
+The angles and slopes come from an ac analysis of the core alone at
+10 GHz for each code, the swings, the DC sensitivity and the steps from
+the trim bench, and the follower's least current from the startup bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - I node lag behind AP, codes 0, 16 and 31 (deg)
+     - 37.5, 48.0, 55.8
+     - 38.8, 49.3, 56.7
+     - 35.1, 44.7, 52.3
+   * - Slope per unit capacitance, codes 0, 16 and 31 (deg/fF)
+     - 0.069, 0.055, 0.044
+     - 0.065, 0.048, 0.037
+     - 0.067, 0.058, 0.049
+   * - Unit, 2.6 x 2.6 um cap_cmim (fF)
+     - 10.6
+     - 11.6
+     - 9.5
+   * - Span, codes 0 to 31 (deg)
+     - 18.27
+     - 18.12
+     - 16.83
+   * - Largest step (deg)
+     - 0.698
+     - 0.732
+     - 0.592
+   * - Largest step over mean step
+     - 1.18
+     - 1.25
+     - 1.09
+   * - Codes 0 and 31 from quadrature (deg)
+     - -8.81, +9.46
+     - -11.02, +7.11
+     - -6.17, +10.66
+   * - DC null (deg)
+     - -0.21
+     - +0.06
+     - -0.09
+   * - I swing a at code 10000 (V)
+     - 0.106
+     - 0.089
+     - 0.125
+   * - Q swing c at code 10000 (V)
+     - 0.114
+     - 0.120
+     - 0.107
+   * - DC sensitivity k (mV/deg)
+     - 1.02
+     - 1.00
+     - 0.98
+   * - Follower least current over its mean
+     - 0.231
+     - 0.295
+     - 0.207

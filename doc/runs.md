@@ -24,6 +24,12 @@ failures, 4.19).
 
 ## 2. Mismatch over the whole circuit
 
+The runs of this section were made with the untuned buffer. `make mc
+SEEDS=20` and `make crossings` have not been run with the tuned buffer
+(commit 824a4fa and later), whose top run takes about 1.5 times as long;
+the spurs rows' ten samples at each corner in CI are its mismatch record
+so far (the datasheet, section 5.3).
+
 `make mc SEEDS=20` ran the top bench with a static baseband on the nominal
 devices and on 20 fixed-seed mismatch samples at each of tt, slow and fast,
 with the core drawn and extracted (commit 934838c). It took 2 h 32 min on six
@@ -176,3 +182,17 @@ minutes. With the sense samples' offset search run without the carrier,
 `.ci/run` on a clean clone of commit 8c2166b, in the same way and with
 nothing else on the machine, passed in 25.7 minutes on 8 cores and 167
 CPU-minutes.
+
+One top run on the extracted core at tt took 566 CPU-seconds with the
+untuned buffer and 802 to 875 with the tuned one
+(`signoff sim signoff/hogdub.toml top --corner tt --at bb=5e8 -j 1`,
+`/usr/bin/time`, with two or three other simulations on the machine).
+`.ci/run` on a clean clone of commit 824a4fa, in the same way as above,
+took 45 minutes on 8 cores and 314 CPU-minutes, over the 30 minutes and
+200 CPU-minutes that CI allows (Hogdub design failures, 7.7). That run
+failed on its comparator fault (9.7 of the same document) and on the two
+rows it found met while still listed as pending. On commit 7310a2a, which
+mends both, `.ci/run` passed in 37 minutes and 260 CPU-minutes, with a
+`make core` on a fresh clone and the crossings of the chain benches
+(together 18 CPU-minutes) sharing the machine throughout, so that run's
+time is an upper bound.
