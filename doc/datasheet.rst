@@ -629,18 +629,13 @@ table of section 5.2.
 
 Each block's shortest bench was run at the crossings of the
 specification's ranges, outside CI, with ``make crossings`` on the
-extracted core. The settling row was recorded with commit 37be28f on the circuit of commit
-934838c, and the other rows with commit 80171ff, before the buffer was
-tuned. ``make crossings`` has not been run with the tuned buffer. The
-output and spurs come from the spurs bench at code 10000 on nominal
-devices.
+extracted core and the tuned buffer, on commit 8d6ad45 (the circuit of
+commit 7310a2a). The run exited 2 on the largest trim step, which is open
+(section 12), and every other row held at every crossing.
 
-The tuned buffer's chain, stability and carrier benches were run at the
-crossings on commit 7310a2a (``signoff sim
-signoff/crossings/crossings.toml carrier select stability``), on the
-extracted core. Their figures are listed in the following table. The
-output, spurs and suppression come from the spurs bench at code 10000 on
-nominal devices.
+The output chain's figures at the crossings are listed in the following
+table. The output, spurs and suppression come from the spurs bench at
+code 10000 on nominal devices.
 
 .. list-table:: Output chain at the crossings (extracted core)
    :header-rows: 1
@@ -701,7 +696,8 @@ nominal devices.
      - 48.8
      - 24.3
 
-The earlier crossings of every block are listed in the following table.
+The other blocks' figures at the crossings are listed in the following
+table.
 
 .. list-table:: Crossings (extracted core)
    :header-rows: 1
@@ -715,64 +711,58 @@ The earlier crossings of every block are listed in the following table.
      - ff, wcs passives
    * - Start-up to 90 % (ns)
      - 2.84
-     - 1.88
-     - 2.36
+     - 1.79
+     - 2.25
      - 2.63
-     - 2.28
-   * - Lowest / highest carrier (GHz)
-     - 18.18 / 20.78
-     - 19.33 / 22.32
-     - 19.32 / 22.19
-     - 19.37 / 22.21
-     - 18.10 / 20.85
+     - 2.17
+   * - Lowest carrier (GHz)
+     - 18.20
+     - 19.33
+     - 19.35
+     - 19.40
+     - 18.12
+   * - Highest carrier (GHz)
+     - 20.81
+     - 22.33
+     - 22.25
+     - 22.24
+     - 20.87
    * - Trim span (deg)
-     - 16.16
-     - 20.04
+     - 16.19
+     - 20.05
      - 17.62
-     - 17.18
-     - 19.62
+     - 17.20
+     - 19.61
    * - Largest trim step (deg)
-     - 0.95
-     - 1.29
+     - 0.98
+     - 1.30
      - 1.15
-     - 1.10
-     - 1.20
+     - 1.11
+     - 1.21
    * - DC null (deg)
-     - -0.33
-     - -0.54
-     - -0.24
-     - +0.10
-     - -0.64
+     - -0.36
+     - -0.51
+     - -0.27
+     - -0.02
+     - -0.61
+   * - Codes 0 and 31 from quadrature (deg)
+     - -13.8, +2.4
+     - -11.8, +8.3
+     - -11.0, +6.6
+     - -11.2, +6.0
+     - -14.2, +5.4
    * - DP-DN at 20 GHz (mV)
-     - 15.8
-     - 22.1
-     - 16.5
-     - 18.4
-     - 17.9
-   * - Output at code 10000 (dBm)
-     - -19.2
-     - -3.6
-     - -10.3
-     - -15.3
-     - -5.8
-   * - 10 GHz / 30 GHz below carrier (dB)
-     - 34.8 / 70.1
-     - 43.9 / 49.4
-     - 39.6 / 60.5
-     - 38.1 / 67.3
-     - 39.9 / 51.2
-   * - Carrier suppression (dB)
-     - 30.0
-     - 44.5
-     - 55.0
-     - 53.3
-     - 23.2
+     - 16.0
+     - 22.9
+     - 17.1
+     - 18.6
+     - 18.9
    * - Sense settling (ns)
-     - 4.22
-     - 3.14
-     - 3.36
-     - 3.29
-     - 4.09
+     - 4.08
+     - 3.02
+     - 3.32
+     - 3.16
+     - 3.95
 
 8. Phase noise
 ==============

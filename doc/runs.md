@@ -25,10 +25,11 @@ failures, 4.19).
 ## 2. Mismatch over the whole circuit
 
 The runs of this section were made with the untuned buffer. `make mc
-SEEDS=20` and `make crossings` have not been run with the tuned buffer
-(commit 824a4fa and later), whose top run takes about 1.5 times as long;
-the spurs rows' ten samples at each corner in CI are its mismatch record
-so far (the datasheet, section 5.3).
+SEEDS=20` has not been run with the tuned buffer (commit 824a4fa and
+later), whose top run takes about 1.5 times as long, so the spurs rows'
+ten samples at each corner in CI are its mismatch record so far (the
+datasheet, section 5.3). `make crossings` ran on commit 8d6ad45 in 15
+minutes on 8 cores and 103 CPU-minutes (the datasheet, section 7).
 
 `make mc SEEDS=20` ran the top bench with a static baseband on the nominal
 devices and on 20 fixed-seed mismatch samples at each of tt, slow and fast,
