@@ -901,7 +901,10 @@ following table shows.
        2.5 times the run time, so it was not kept (Hogdub design
        failures, 5.10 to 5.13).
 
-Items of the project's own are open as well. The CI run takes 45 minutes
+Items of the project's own are open as well. Codes 0 and 31 do not sit 5
+deg either side of quadrature at slow (code 31 at +2.69 deg), and the
+carries of the bank's shared switches are 1.1 to 1.9 times their
+neighbours' steps. The CI run takes 45 minutes
 and 314 CPU-minutes against 30 and 200, because the tuned buffer makes
 every bench with the whole chain about 1.5 times slower. The doubler's DC
 null sits at -0.40 and -0.31 deg at tt and fast, outside the ±0.3 deg

@@ -384,6 +384,11 @@ cause and the fix, or the best figure reached where no fix was found.
    left floating, which the MSB fault exposed. Both were fixed in the
    script.
 
+The notes 5.10 to 5.13 come from scratch runs of the working tree before
+commit 824a4fa: the schematic figures with the drawn core's estimated
+wire loads, and the drawn figures from the extraction of each trial
+drawing.
+
 5.10 Steps still falling with a switch for every unit
    With a switch of two 1.5 um fingers under every 3 x 3 um unit, the
    schematic gave 24.6 to 26.1 deg of span and a largest step of 1.33 to
@@ -433,7 +438,13 @@ cause and the fix, or the best figure reached where no fix was found.
    a unit against the 0.5 fF budgeted, the DC null was -0.50 deg at tt,
    and code 0 sat only 4.1 deg below quadrature at fast. Its extraction
    holds 1378 capacitors against 291, and the trim bench took 2.5 times
-   the CPU time, which the CI budget cannot carry. The drawing and the
+   the CPU time, which the CI budget cannot carry. On the way, plates
+   0.6 um apart coupled by 1.4 to 1.8 fF and put the carries at 0.87 to
+   1.06 of their neighbours, which the 1.5 um spacing mended, a grounded
+   Metal5 mesh between the plates made the carries binary but cost 2.2 fF
+   a plate and the span, and the rppd generator's head pads broke the
+   Metal2 minimum area 124 times, so each bleed is drawn without its own
+   vias and one via stack is added at a head. The drawing and the
    bleed splitter were not kept, and the core stays as drawn before. The
    row trim_step stays open with these attempts recorded.
 
@@ -602,6 +613,10 @@ cause and the fix, or the best figure reached where no fix was found.
 10. Tuned buffer
 ================
 
+The notes of this section come from scratch runs of the working tree
+before commit 824a4fa on the extracted core, with the buffer and the
+other blocks as schematics, unless a commit is named.
+
 10.1 Trap winding floating at DC
    The first 10 GHz trap, a winding between two series cmim, left its two
    ends without a DC path, and the operating point stopped on a singular
@@ -699,7 +714,8 @@ cause and the fix, or the best figure reached where no fix was found.
    starting guesses for the four bias nodes, the comparator output and the
    preamp's outputs, switches the fallback off (optran), and compares the
    bias nodes with the running oscillator's mean over its last 2 ns. The
-   gap is 3.4, 1.5 and 8.0 mV at tt, slow and fast (project row
-   pn_operating_point, 10 mV). The VCO's tail (78 to 103 mV) and DP/DN (-11
-   to -22 mV) move with the carrier's amplitude and are printed apart, and
-   the preamp's outputs follow DP/DN.
+   gap is 3.4, 1.5 and 7.7 mV at tt, slow and fast in the sign-off run of
+   commit 824a4fa (project row pn_operating_point, 10 mV). In scratch runs
+   before that commit the VCO's tail moved 78 to 103 mV and DP/DN -11 to
+   -22 mV with the carrier's amplitude, so both are printed apart, and the
+   preamp's outputs, which follow DP/DN, moved 35 mV at slow.

@@ -29,7 +29,7 @@ XRIN   VB   B1N  GND  rppd          w=0.5u  l=9u
 * ---------------------------------------------------------------------------
 * Pre-stage, tuned to 20 GHz
 * ---------------------------------------------------------------------------
-XQ1    C1N  B1P  E1P  GND  npn13G2  Nx=2
+XQ1    C1N  B1P  E1P  GND  npn13G2  Nx=2                       $ 2.4 mA a side, light on MP/MN
 XQ2    C1P  B1N  E1N  GND  npn13G2  Nx=2
 XRE1P  E1P  E1   GND  rppd          w=12u   l=0.5u               $ 17 ohm, holds the gain over temperature
 XRE1N  E1N  E1   GND  rppd          w=12u   l=0.5u
@@ -49,7 +49,7 @@ XCSN   C1N  S1N       cap_cmim      w=5.8u  l=5.8u
 * at the same Vbc, which takes the Miller current of Cbc off MP/MN and
 * tracks Cbc over process and temperature. A cmim here over-neutralized at
 * ff with wcs caps and oscillated.
-XQN1   C1P  B1P  B1P  GND  npn13G2  Nx=2
+XQN1   C1P  B1P  B1P  GND  npn13G2  Nx=2                       $ same size as XQ2, so its junction matches Cbc
 XQN2   C1N  B1N  B1N  GND  npn13G2  Nx=2
 
 * ---------------------------------------------------------------------------
@@ -59,7 +59,7 @@ XCCP   C1P  B2P       cap_cmim      w=20u   l=20u                $ 0.6 pF, 13 oh
 XCCN   C1N  B2N       cap_cmim      w=20u   l=20u
 XRBP   VB   B2P  GND  rppd          w=0.5u  l=9u                 $ about 4.7 kohm, light on the tank
 XRBN   VB   B2N  GND  rppd          w=0.5u  l=9u
-XQ3    OUTN B2P  E2P  GND  npn13G2  Nx=4
+XQ3    OUTN B2P  E2P  GND  npn13G2  Nx=4                       $ 4 mA a side into 80 ohm and the load
 XQ4    OUTP B2N  E2N  GND  npn13G2  Nx=4
 XRE2P  E2P  E2   GND  rppd          w=28u   l=0.5u               $ 7 ohm
 XRE2N  E2N  E2   GND  rppd          w=28u   l=0.5u
